@@ -1,0 +1,2 @@
+echo "ok - first"
+echo "ok - second"

@@ -1,0 +1,2 @@
+echo "not ok - a failing assertion"
+exit 1

@@ -1,0 +1,6 @@
+# Figures not yet met
+
+One row per figure that misses its goal; `.ci/run` prints this list. No release while it holds a row.
+
+| cell or block | figure | goal | measured | report |
+|---|---|---|---|---|
