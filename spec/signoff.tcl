@@ -46,3 +46,11 @@ dict set spec tolerance liberty_rel 0.01
 dict set spec tolerance liberty_abs_ns 0.0005
 dict set spec tolerance resim_rel 0.05
 dict set spec tolerance resim_abs_ns 0.002
+
+# functional simulation and side-by-side figures (scripts/sim, scripts/figures)
+dict set spec bench input_slew 0.1       ;# ns between the slew thresholds
+dict set spec bench loads {0.005 0.020}  ;# pF on each output; the first is the functional and energy load
+dict set spec bench step 5.0             ;# ns each input state is held before it is sampled
+dict set spec tolerance level_rel 0.10   ;# a settled output lies within this fraction of the supply from its rail
+dict set spec tolerance report_rel 0.01  ;# a regenerated report's numbers against the committed report
+dict set spec tolerance kit_bench_rel 0.25 ;# the kit peer on this bench against the kit Liberty at the same point

@@ -1,0 +1,177 @@
+#!/usr/bin/env tclsh
+# Sign-off of the routed 4x4 block, one step per subcommand; `all` runs every step of a variant.
+#   tclsh signoff.tcl all VARIANT                       -> $BUILD/block/VARIANT/signoff/*.txt
+#   tclsh signoff.tcl route FLOW_LOG_JSON DRC_RPT OUT
+#   tclsh signoff.tcl magic_drc GDS WORKDIR OUT
+#   tclsh signoff.tcl klayout_drc GDS WORKDIR OUT
+#   tclsh signoff.tcl extract GDS WORKDIR SPICE_OUT
+#   tclsh signoff.tcl lvs LAYOUT_SPICE POWERED_V VARIANT WORKDIR OUT
+#   tclsh signoff.tcl transistors LAYOUT_SPICE OUT
+#   tclsh signoff.tcl sim NETLIST_V VARIANT WORKDIR OUT
+#   tclsh signoff.tcl sta ODB SDC VARIANT CORNER WORKDIR OUT
+# Each OUT is a text file of `key value` lines that tests/checks/70_block.sh and the report read.
+# Environment (exported by the top Makefile): ROOT, BUILD, LIBREF, PDK_ROOT, PDK, PYTHON_EXE.
+set here [file dirname [file normalize [info script]]]
+set root [expr {[info exists env(ROOT)] ? $env(ROOT) : [file normalize $here/../..]}]
+foreach {var default} [list BUILD $root/build PDK_ROOT /opt/pdk PDK sky130A PYTHON_EXE /opt/eda/bin/python3] {
+    if {![info exists env($var)]} { set env($var) $default }
+}
+if {![info exists env(LIBREF)]} { set env(LIBREF) $env(BUILD)/libs.ref/vadda }
+set spec_file [expr {[info exists env(SPEC)] ? $env(SPEC) : "$root/spec/signoff.tcl"}]
+source $spec_file
+source $root/block/variants.tcl
+set top mul4x4_csa
+set kit [file join $env(PDK_ROOT) $env(PDK)]
+set kitref $kit/libs.ref/sky130_fd_sc_hd
+set magic_cmd [list magic -dnull -noconsole -rcfile $kit/libs.tech/magic/$env(PDK).magicrc]
+
+# The variant's full adder is a kit cell or a Vadda cell with the views named in INTERFACES.md.
+proc fa_cell {variant} { dict get $::variants $variant fa_cell }
+proc vadda_cells {variant} {
+    set fa [fa_cell $variant]
+    expr {[string match sky130_fd_sc_hd__* $fa] ? {} : [list $fa]}
+}
+proc run {log args} {
+    if {[catch {exec {*}$args >& $log} err]} { error "[lindex $args 0] failed (see $log): $err" }
+}
+proc write_result {out lines} {
+    file mkdir [file dirname $out]
+    set f [open $out w]; puts $f [join $lines \n]; close $f
+}
+proc step {name} { puts "block sign-off: $name"; flush stdout }
+
+proc route {json rpt out} {
+    set f [open $json]; set text [read $f]; close $f
+    if {![regexp {"detailedroute__route__drc_errors"\s*:\s*(\d+)} $text -> metric]} {
+        error "no detailedroute__route__drc_errors in $json"
+    }
+    set f [open $rpt]; set items [regexp -all -line {^\s*violation type:} [read $f]]; close $f
+    write_result $out [list "router_violations $metric" "router_report_items $items"]
+}
+
+proc magic_drc {gds work out} {
+    file mkdir $work
+    set ::env(GDS) $gds; set ::env(TOP) $::top; set ::env(DRC_OUT) $out
+    run $work/magic_drc.log {*}$::magic_cmd $::here/magic_drc.tcl
+}
+
+proc klayout_drc {gds work out} {
+    file mkdir $work
+    set pins $work/[file rootname [file tail $gds]]_pins.gds
+    run $work/pins_to_drawing.log $::env(PYTHON_EXE) $::here/pins_to_drawing.py $gds $pins
+    set report $work/klayout_drc.lyrdb
+    file delete $report
+    run $work/klayout_drc.log klayout -b -r $::kit/libs.tech/klayout/drc/$::env(PDK)_mr.drc \
+        -rd input=$pins -rd top_cell=$::top -rd report=$report \
+        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2
+    if {![file exists $report]} { error "KLayout wrote no report $report" }
+    if {[catch {exec $::env(PYTHON_EXE) $::here/count_lyrdb.py $report > $out 2>> $work/klayout_drc.log} err]} {
+        error "count_lyrdb.py failed: $err"
+    }
+}
+
+proc extract {gds work spice} {
+    file mkdir $work/ext
+    set ::env(GDS) $gds; set ::env(TOP) $::top; set ::env(EXT_DIR) $work/ext; set ::env(SPICE_OUT) $spice
+    run $work/magic_extract.log {*}$::magic_cmd $::here/magic_extract.tcl
+}
+
+proc cell_spice {variant} {
+    set files [list $::kitref/spice/sky130_fd_sc_hd.spice]
+    foreach cell [vadda_cells $variant] { lappend files $::root/cells/$cell/$cell.spice }
+    return $files
+}
+
+proc lvs {layout powered variant work out} {
+    file mkdir $work
+    set report $work/lvs.rpt
+    file delete $report [file rootname $report].json
+    set ::env(LAYOUT_SPICE) $layout; set ::env(POWERED_V) $powered; set ::env(TOP) $::top
+    set ::env(CELL_SPICE) [cell_spice $variant]
+    set ::env(SETUP) $::kit/libs.tech/netgen/$::env(PDK)_setup.tcl
+    set ::env(LVS_OUT) $report
+    set ::env(MAGIC_EXT_USE_GDS) 1
+    run $work/netgen.log netgen -batch source $::here/netgen_lvs.tcl
+    set f [open $report]; set text [read $f]; close $f
+    set final [lindex [regexp -all -inline -line {^Final result:\s*(.*)$} $text] end]
+    set f [open [file rootname $report].json]; set json [read $f]; close $f
+    set bad [regexp -all {"bad(nets|elements)":\s*\[\s*[^]\s]} $json]
+    set match [expr {$final eq "Circuits match uniquely." && $bad == 0}]
+    write_result $out [list "lvs [expr {$match ? "match" : "mismatch"}]" "final_result {$final}" \
+        "json_bad_entries $bad" "report $report"]
+}
+
+proc transistors {layout out} {
+    run $out.log tclsh $::here/count_transistors.tcl $layout $::top $out
+}
+
+# Icarus Verilog over all 256 operand pairs; kit models with -DFUNCTIONAL -DUNIT_DELAY=#1.
+proc sim {netlist variant work out} {
+    file mkdir $work
+    set name [file rootname [file tail $out]]
+    set models [list $::kitref/verilog/primitives.v $::kitref/verilog/sky130_fd_sc_hd.v]
+    foreach cell [vadda_cells $variant] { lappend models $::env(LIBREF)/verilog/$cell.v }
+    set vvp $work/$name.vvp
+    run $work/$name.iverilog.log iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp \
+        $::root/block/sim/tb_mul4x4.v $netlist {*}$models
+    run $work/$name.vvp.log vvp -n $vvp
+    set f [open $work/$name.vvp.log]; set text [read $f]; close $f
+    if {![regexp {RESULT pairs=(\d+) errors=(\d+)} $text -> pairs errors]} { set pairs 0; set errors -1 }
+    write_result $out [list "netlist $netlist" "pairs $pairs" "errors $errors"]
+}
+
+proc liberty {variant corner} {
+    set libs [list $::kitref/lib/sky130_fd_sc_hd__$corner.lib]
+    if {[llength [vadda_cells $variant]]} { lappend libs $::env(LIBREF)/lib/vadda__$corner.lib }
+    return $libs
+}
+
+proc sta {odb sdc variant corner work out} {
+    file mkdir $work
+    set ::env(ODB) $odb; set ::env(SDC) $sdc; set ::env(SPEC) $::spec_file; set ::env(CORNER) $corner
+    set ::env(LIBERTY) [liberty $variant $corner]
+    set ::env(SPEF_OUT) $work/sta_$corner.spef
+    set ::env(REPORT_OUT) $work/sta_$corner.rpt
+    set ::env(STA_OUT) $out
+    run $work/sta_$corner.log openroad -exit -no_init -threads 2 $::here/sta_corner.tcl
+}
+
+proc openroad_script {script log args} {
+    foreach {var value} $args { set ::env($var) $value }
+    run $log openroad -exit -no_init -threads 2 $script
+}
+
+proc all {variant} {
+    set run $::env(BUILD)/block/$variant
+    set results $run/flow/results/sky130hd/$::top/base
+    set logs $run/flow/logs/sky130hd/$::top/base
+    set reports $run/flow/reports/sky130hd/$::top/base
+    set so $run/signoff
+    file delete -force $so
+    file mkdir $so
+    set gds $results/6_final.gds
+    set odb $results/6_final.odb
+    step "$variant: router violations";  route $logs/5_2_route.json $reports/5_route_drc.rpt $so/route.txt
+    step "$variant: Magic DRC";          magic_drc $gds $so/magic $so/magic_drc.txt
+    step "$variant: KLayout DRC";        klayout_drc $gds $so/klayout $so/klayout_drc.txt
+    step "$variant: extraction";         extract $gds $so/lvs $so/lvs/layout.spice
+    step "$variant: powered netlist"
+    openroad_script $::here/powered_netlist.tcl $so/lvs/powered_netlist.log ODB $odb NETLIST_OUT $so/lvs/powered.v
+    step "$variant: LVS";                lvs $so/lvs/layout.spice $so/lvs/powered.v $variant $so/lvs $so/lvs.txt
+    step "$variant: transistors";        transistors $so/lvs/layout.spice $so/transistors.txt
+    step "$variant: cells and area"
+    openroad_script $::here/cell_census.tcl $so/cell_census.log ODB $odb CENSUS_OUT $so/cells.txt
+    step "$variant: simulation";         sim $run/$::top.v $variant $so/sim $so/sim_structural.txt
+    sim $results/6_final.v $variant $so/sim $so/sim_routed.txt
+    foreach corner [dict get $::spec characterized] {
+        step "$variant: STA $corner";    sta $odb $run/$::top.sdc $variant $corner $so/sta $so/sta_$corner.txt
+    }
+}
+
+set cmd [lindex $argv 0]
+if {$cmd ni {all route magic_drc klayout_drc extract lvs transistors sim sta}} {
+    puts stderr "usage: tclsh signoff.tcl all VARIANT | <step> ARGS (see the header)"
+    exit 2
+}
+if {$cmd ne "all"} { file delete [lindex $argv end] }
+$cmd {*}[lrange $argv 1 end]

@@ -1,0 +1,33 @@
+// vadda_fa_1: full adder, functional model (no delays; scripts/verilog/specify.tcl adds the
+// specify block from the typical-corner Liberty).
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module vadda_fa_1 (
+`ifdef USE_POWER_PINS
+    input  wire VPWR,
+    input  wire VGND,
+    input  wire VPB,
+    input  wire VNB,
+`endif
+    input  wire A,
+    input  wire B,
+    input  wire CIN,
+    output wire COUT,
+    output wire SUM
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    assign COUT = (A & B) | (CIN & (A ^ B));
+    assign SUM  = A ^ B ^ CIN;
+
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -1,0 +1,67 @@
+# The 4x4 carry-save array multiplier block (block/): netlist variants, OpenROAD-flow-scripts, sign-off.
+#   make block          both variants in $(BUILD)/block/<variant>/ (flow/, signoff/), the report
+#                       $(BUILD)/block/block_4x4.md, and every gate (block/scripts/check_block.tcl)
+#   make block-report   copy the regenerated report to reports/block_4x4.md (to be committed)
+# The variants run one after the other, the flow on 2 cores (block/config.mk NUM_CORES).
+FLOW_HOME   ?= /opt/orfs/flow
+BLOCK_SRC   := $(ROOT)/block
+BLOCK_OUT   := $(BUILD)/block
+BLOCK_SPEC  := $(ROOT)/spec/signoff.tcl
+BLOCK_VARIANTS := $(shell echo 'source $(BLOCK_SRC)/variants.tcl; puts [dict keys $$variants]' | tclsh)
+BLOCK_FLOW_INPUTS := $(BLOCK_SRC)/config.mk $(BLOCK_SRC)/scripts/freeze.tcl $(BLOCK_SRC)/scripts/unfreeze.tcl
+BLOCK_SIGNOFF_INPUTS := $(filter-out %/write_report.tcl %/check_block.tcl,$(wildcard $(BLOCK_SRC)/scripts/*)) \
+	$(BLOCK_SRC)/sim/tb_mul4x4.v $(BLOCK_SPEC)
+# the Vadda cell's views (INTERFACES.md) that the vadda variant reads
+BLOCK_VADDA_VIEWS := $(LIBREF)/lef/vadda_fa_1.lef $(LIBREF)/gds/vadda_fa_1.gds $(LIBREF)/verilog/vadda_fa_1.v \
+	$(CORNERS:%=$(LIBREF)/lib/vadda__%.lib) $(ROOT)/cells/vadda_fa_1/vadda_fa_1.spice
+
+BUILD_TARGETS += block
+.PHONY: block block-report
+
+block: $(BLOCK_OUT)/block_4x4.md $(BLOCK_VARIANTS:%=$(BLOCK_OUT)/%/signoff.done)
+	@for v in $(BLOCK_VARIANTS); do tclsh $(BLOCK_SRC)/scripts/check_block.tcl all $$v > $(BLOCK_OUT)/check_$$v.txt; done; \
+	 if grep -h '^not ok' $(BLOCK_VARIANTS:%=$(BLOCK_OUT)/check_%.txt); then \
+	   echo "block: a sign-off gate failed (see $(BLOCK_OUT)/check_*.txt)" >&2; exit 1; fi; \
+	 echo "block: $$(cat $(BLOCK_VARIANTS:%=$(BLOCK_OUT)/check_%.txt) | grep -c '^ok') gates passed, report $(BLOCK_OUT)/block_4x4.md"
+
+block-report: block
+	cp $(BLOCK_OUT)/block_4x4.md $(ROOT)/reports/block_4x4.md
+
+$(BLOCK_OUT)/block_4x4.md: $(BLOCK_VARIANTS:%=$(BLOCK_OUT)/%/signoff.done) $(BLOCK_SRC)/scripts/write_report.tcl
+	tclsh $(BLOCK_SRC)/scripts/write_report.tcl $@.tmp && mv $@.tmp $@
+
+# netlist and SDC keep their date when regenerated unchanged (a spec edit elsewhere reruns no flow)
+define BLOCK_VARIANT_RULES
+$(BLOCK_OUT)/$(1)/mul4x4_csa.v: $(BLOCK_SRC)/mul4x4_csa.v $(BLOCK_SRC)/variants.tcl $(BLOCK_SRC)/scripts/netlist_variant.tcl
+	@mkdir -p $$(@D)
+	tclsh $(BLOCK_SRC)/scripts/netlist_variant.tcl $$< $(1) $$@.tmp
+	@cmp -s $$@.tmp $$@ && rm $$@.tmp || mv $$@.tmp $$@
+
+$(BLOCK_OUT)/$(1)/mul4x4_csa.sdc: $(BLOCK_SPEC) $(BLOCK_SRC)/scripts/write_sdc.tcl
+	@mkdir -p $$(@D)
+	tclsh $(BLOCK_SRC)/scripts/write_sdc.tcl $$< $$@.tmp
+	@cmp -s $$@.tmp $$@ && rm $$@.tmp || mv $$@.tmp $$@
+
+# the flow, with an empty HOME and no make flags of ours; all its output under $(BLOCK_OUT)/$(1)/
+$(BLOCK_OUT)/$(1)/flow.done: $(BLOCK_OUT)/$(1)/mul4x4_csa.v $(BLOCK_OUT)/$(1)/mul4x4_csa.sdc $(BLOCK_FLOW_INPUTS) \
+		| $(DEPS_STAMP)
+	@rm -rf $$@ $(BLOCK_OUT)/$(1)/flow $(BLOCK_OUT)/$(1)/home && mkdir -p $(BLOCK_OUT)/$(1)/home
+	@echo "block: OpenROAD-flow-scripts, variant $(1), log $(BLOCK_OUT)/$(1)/flow.log"
+	@cd $(BLOCK_OUT)/$(1) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES HOME=$(BLOCK_OUT)/$(1)/home \
+	  make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_SRC)/config.mk FLOW_HOME=$(FLOW_HOME) \
+	    WORK_HOME=$(BLOCK_OUT)/$(1)/flow VARIANT=$(1) BLOCK_RUN=$(BLOCK_OUT)/$(1) LIBREF=$(LIBREF) \
+	    > $(BLOCK_OUT)/$(1)/flow.log 2>&1 \
+	  || { tail -n 30 $(BLOCK_OUT)/$(1)/flow.log >&2; echo "block: flow of $(1) failed" >&2; exit 1; }
+	@date > $$@
+
+$(BLOCK_OUT)/$(1)/signoff.done: $(BLOCK_OUT)/$(1)/flow.done $(BLOCK_SIGNOFF_INPUTS)
+	@rm -f $$@
+	@tclsh $(BLOCK_SRC)/scripts/signoff.tcl all $(1) > $(BLOCK_OUT)/$(1)/signoff.log 2>&1 \
+	  || { tail -n 20 $(BLOCK_OUT)/$(1)/signoff.log >&2; echo "block: sign-off of $(1) failed" >&2; exit 1; }
+	@date > $$@
+endef
+$(foreach v,$(BLOCK_VARIANTS),$(eval $(call BLOCK_VARIANT_RULES,$(v))))
+
+# the Vadda variant needs the cell's views, and runs after the kit variant (2 cores at a time)
+$(BLOCK_OUT)/vadda/flow.done: $(BLOCK_VADDA_VIEWS) | $(BLOCK_OUT)/kit/signoff.done
+$(BLOCK_OUT)/vadda/signoff.done: $(BLOCK_VADDA_VIEWS)

@@ -1,0 +1,200 @@
+# Writes the ngspice input of one corner: a circuit file per cell and one control deck that
+# sources each circuit in turn and loops over the whole slew x load table with alter/tran/meas.
+# Every line the deck echoes for the parser starts with "@".
+#
+# Stimulus of one run: the switching input rises (first half) then falls (second half) as a
+# linear ramp whose 20-80 % time is the table slew (full swing over slew/0.6), the other
+# inputs are held at the run's side state. The measured output carries the table load, every
+# other output the table's smallest load. Each half lasts ramp + settle, settle growing with
+# the load; the parser rejects a run whose outputs have not reached their rail by the end.
+namespace eval deck {
+    # window of one half: ramp + settle_base + settle_per_pf * load (characterizer settings,
+    # not sign-off values); points per half bound the time step
+    variable t_start 0.1e-9
+    variable settle_base 2.0e-9
+    variable settle_per_pf 160e-9
+    variable points_per_half 400
+    # finer steps at small loads, where a fast output edge sits in a long window (slow input):
+    # step <= step_small * (1 + load / step_load)
+    variable step_small 5e-12
+    variable step_load 2e-15
+    variable options {}
+}
+
+# The runs of a cell: one per (stimulus case, measured output); a case in which no output
+# switches still gets one run (it gives the input's charge).
+proc deck::runs {cell} {
+    set runs {}
+    foreach c [cellfunc::cases $cell] {
+        set outs [dict keys [dict get $c outputs]]
+        if {![llength $outs]} { lappend runs [dict merge $c {measured {}}]; continue }
+        foreach y $outs { lappend runs [dict merge $c [list measured $y]] }
+    }
+    return $runs
+}
+
+# Port list of .subckt <name> in a netlist file (continuation lines joined).
+proc deck::subckt_ports {file name} {
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+([string map {. \\.} $name])\\s+(.*)$" $line -> - ports]} {
+            return [lmap p [split [string trim $ports]] {expr {$p eq "" ? [continue] : $p}}]
+        }
+    }
+    error "$file: no .subckt $name"
+}
+
+# Circuit of one cell: models, temperature, the extracted netlist, supplies, input sources, loads.
+proc deck::write_circuit {file cell netlist corner pdk_root} {
+    set name [dict get $cell name]
+    set ports [deck::subckt_ports $netlist $name]
+    set pins [concat [dict get $cell inputs] [dict get $cell outputs] [dict get $cell power]]
+    if {[lsort $ports] ne [lsort $pins]} {
+        error "$netlist: .subckt $name ports {$ports} differ from function.tcl pins {$pins}"
+    }
+    set v [dict get $corner voltage]
+    set f [open $file w]
+    puts $f "* vadda characterization circuit: $name"
+    puts $f ".lib $pdk_root/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
+    puts $f ".temp [dict get $corner temperature]"
+    variable options
+    if {$options ne ""} { puts $f ".option $options" }
+    puts $f ".include $netlist"
+    puts $f "xdut $ports $name"
+    foreach p [dict get $cell power] {
+        puts $f "vsup_[string tolower $p] $p 0 [deck::rail $p $v]"
+    }
+    foreach p [dict get $cell inputs] {
+        puts $f "vin_[string tolower $p] $p 0 pwl(0 0 1 0)"
+    }
+    foreach p [dict get $cell outputs] {
+        puts $f "cload_[string tolower $p] $p 0 1e-15"
+    }
+    puts $f ".end"
+    close $f
+}
+
+# Supply value of a power pin: the template's names (VPWR, VPB at the corner voltage; VGND,
+# VNB at 0). Any other name is an error until the template says what it is.
+proc deck::rail {pin v} {
+    switch -- $pin {
+        VPWR - VPB { return $v }
+        VGND - VNB { return 0 }
+        default { error "power pin $pin: not a template rail (VPWR VGND VPB VNB)" }
+    }
+}
+
+proc deck::srcname {pin} { return "vin_[string tolower $pin]" }
+
+# Control-language lines for one cell (appended to the control deck).
+proc deck::cell_control {cell circuit spec corner} {
+    variable t_start; variable settle_base; variable settle_per_pf; variable points_per_half
+    variable step_small; variable step_load
+    set name [dict get $cell name]
+    set inputs [dict get $cell inputs]
+    set outputs [dict get $cell outputs]
+    set v [dict get $corner voltage]
+    set th [dict get $spec thresholds]
+    set supplies [lmap p [dict get $cell power] {expr {[deck::rail $p $v] == 0 ? [continue] : "vsup_[string tolower $p]"}}]
+    set L {}
+    lappend L "source $circuit"
+    lappend L "let vdd = $v"
+    lappend L "let vth = vdd * [dict get $th delay] / 100"
+    lappend L "let vlo = vdd * [dict get $th slew_lower] / 100"
+    lappend L "let vhi = vdd * [dict get $th slew_upper] / 100"
+    lappend L "let swing = ([dict get $th slew_upper] - [dict get $th slew_lower]) / 100"
+    lappend L "compose slews values [lmap s [dict get $spec index slew] {format %se-9 $s}]"
+    lappend L "compose loads values [lmap c [dict get $spec index load] {format %se-12 $c}]"
+    lappend L "let clmin = loads\[0\]"
+    # leakage: an operating point per input state
+    set k 0
+    foreach st [cellfunc::states $inputs] {
+        dict for {p val} $st {
+            lappend L "alter @[deck::srcname $p]\[pwl\] = \[ 0 [expr {$val ? $v : 0}] 1 [expr {$val ? $v : 0}] \]"
+        }
+        lappend L "op"
+        lappend L "let pleak = -vdd * ([join [lmap s $supplies {format "i(%s)" $s}] " + "])"
+        lappend L "echo \"@L $name $k pleak=\$&pleak\""
+        lappend L "destroy all"
+        incr k
+    }
+    # timing, energy and input charge: every run at every table point
+    set nsl [llength [dict get $spec index slew]]
+    set ncl [llength [dict get $spec index load]]
+    lappend L "foreach isl [lsearch -all [dict get $spec index slew] *]"
+    lappend L " foreach icl [lsearch -all [dict get $spec index load] *]"
+    lappend L "  let ramp = slews\[\$isl\] / swing"
+    lappend L "  let cl = loads\[\$icl\]"
+    lappend L "  let half = ramp + $settle_base + $settle_per_pf * cl * 1e12"
+    lappend L "  let tmax = min(half / $points_per_half, $step_small * (1 + cl / $step_load))"
+    lappend L "  let t0 = $t_start"
+    lappend L "  let t1 = t0 + ramp"
+    lappend L "  let t2 = t0 + half"
+    lappend L "  let t3 = t2 + ramp"
+    lappend L "  let t4 = t2 + half"
+    lappend L "  let tstop = t4 + tmax"
+    set r 0
+    foreach run [deck::runs $cell] {
+        set in [dict get $run input]
+        set y [dict get $run measured]
+        lappend L "  alter @[deck::srcname $in]\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 \$&vdd \$&t2 \$&vdd \$&t3 0 \$&t4 0 \]"
+        dict for {p val} [dict get $run side] {
+            lappend L "  alter @[deck::srcname $p]\[pwl\] = \[ 0 [expr {$val ? $v : 0}] 1 [expr {$val ? $v : 0}] \]"
+        }
+        foreach o $outputs {
+            lappend L "  alter cload_[string tolower $o] = [expr {$o eq $y ? {$&cl} : {$&clmin}}]"
+        }
+        lappend L "  tran \$&tmax \$&tstop 0 \$&tmax"
+        set keys {}
+        foreach h {1 2} from {t0 t2} to {t2 t4} ramp_end {t1 t3} edge {rise fall} {
+            lappend L "  meas tran x$h when v($in)=\$&vth $edge=1"
+            lappend L "  meas tran q$h integ i([deck::srcname $in]) from=\$&$from to=\$&$ramp_end"
+            set s 0
+            foreach sup $supplies {
+                lappend L "  meas tran p${h}_$s integ i($sup) from=\$&$from to=\$&$to"
+                lappend keys p${h}_$s
+                incr s
+            }
+            lappend keys q$h
+            if {$y ne ""} {
+                foreach key {y l u} level {vth vlo vhi} {
+                    lappend L "  meas tran $key$h when v($y)=\$&$level cross=last from=\$&$from to=\$&$to"
+                }
+                # delay and 20-80 % transition computed here, so the echo keeps 6 digits of each
+                lappend L "  let d$h = y$h - x$h"
+                lappend L "  let s$h = abs(u$h - l$h)"
+                lappend keys d$h s$h
+            }
+        }
+        set j 0
+        foreach o $outputs {
+            foreach at {t0 t2 t4} n {0 1 2} {
+                lappend L "  meas tran v${j}_$n find v($o) at=\$&$at"
+                lappend keys v${j}_$n
+            }
+            incr j
+        }
+        lappend L "  echo \"@T $name $r \$isl \$icl [join [lmap key $keys {format "%s=\$&%s" $key $key}]]\""
+        lappend L "  destroy all"
+        incr r
+    }
+    lappend L " end"
+    lappend L "end"
+    lappend L "remcirc"
+    return $L
+}
+
+# Control deck of a corner: one .control block running every cell.
+proc deck::write_control {file lines corner_name} {
+    set f [open $file w]
+    puts $f "* vadda characterization deck, corner $corner_name"
+    puts $f ".control"
+    puts $f "set noaskquit"
+    foreach l $lines { puts $f $l }
+    puts $f "echo \"@END\""
+    puts $f "quit"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+}

@@ -1,0 +1,50 @@
+# OpenSTA script: a kit cell's Liberty figures at the bench point, for the bench check of
+# tests/checks/61_figures.sh. Run as `sta -no_init -no_splash -exit kit_liberty.tcl` with env
+#   KL_LIB (Liberty), KL_CELL (kit cell), KL_INPUTS, KL_OUTPUTS (pin lists), KL_SLEW (ns),
+#   KL_LOADS (pF list), KL_DIR (scratch), KL_OUT (Tcl dict written, SI units):
+#   delay {IN OUT LOADINDEX}: worst of the arc's table delays (every sense, rise and fall)
+#   trans {OUT LOADINDEX}:    worst output slew of the arcs to OUT
+#   cin {IN}:                 the pin's capacitance as OpenSTA reads it
+set cell $env(KL_CELL)
+set inputs $env(KL_INPUTS)
+set outputs $env(KL_OUTPUTS)
+set pins [concat $inputs $outputs]
+file mkdir $env(KL_DIR)
+set v [file join $env(KL_DIR) kit_top.v]
+set f [open $v w]
+puts $f "module kit_top ([join $pins {, }]);
+  input [join $inputs {, }];
+  output [join $outputs {, }];
+  $cell u ([join [lmap p $pins {format .%s(%s) $p $p}] {, }]);
+endmodule"
+close $f
+read_liberty $env(KL_LIB)
+set_cmd_units -time ns -capacitance pF
+read_verilog $v
+link_design kit_top
+set_input_transition $env(KL_SLEW) [all_inputs]
+set fig [dict create]
+foreach load $env(KL_LOADS) li [lsearch -all $env(KL_LOADS) *] {
+    set_load $load [all_outputs]
+    foreach in $inputs {
+        foreach o $outputs {
+            sta::redirect_string_begin
+            report_dcalc -from u/$in -to u/$o -digits 6
+            set text [sta::redirect_string_end]
+            set ds [lmap {- x} [regexp -all -inline {\nDelay = (\S+)} $text] {set x}]
+            set ss [lmap {- x} [regexp -all -inline {\nSlew = (\S+)} $text] {set x}]
+            if {![llength $ds]} { puts stderr "kit_liberty: no arc $in -> $o in $cell"; exit 1 }
+            dict set fig delay [list $in $o $li] [expr {[tcl::mathfunc::max {*}$ds] * 1e-9}]
+            set s [expr {[tcl::mathfunc::max {*}$ss] * 1e-9}]
+            if {![dict exists $fig trans [list $o $li]] || $s > [dict get $fig trans [list $o $li]]} {
+                dict set fig trans [list $o $li] $s
+            }
+        }
+    }
+}
+foreach in $inputs {
+    dict set fig cin $in [expr {[get_property [get_lib_pins */$cell/$in] capacitance] * 1e-12}]
+}
+set f [open $env(KL_OUT) w]
+foreach {k val} $fig { puts $f [list $k $val] }
+close $f

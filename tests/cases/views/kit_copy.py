@@ -1,0 +1,24 @@
+# Make a damaged input for 32_xor.sh: one kit cell copied under another name into its own GDS,
+# optionally mirrored about the vertical axis inside its box (MY) or with one li1 square added.
+# Run: $PYTHON_EXE kit_copy.py KIT_GDS KIT_CELL NEW_NAME OUT_GDS [mirror|addli1]
+import sys
+import klayout.db as db
+
+kit_gds, kit_cell, new_name, out = sys.argv[1:5]
+mode = sys.argv[5] if len(sys.argv) > 5 else ""
+src = db.Layout()
+src.read(kit_gds)
+cell = src.cell(kit_cell)
+ly = db.Layout()
+ly.dbu = src.dbu
+top = ly.create_cell(new_name)
+top.copy_tree(cell)  # flat copy of every shape on every layer
+bnd = src.find_layer(236, 0)
+w = cell.bbox_per_layer(bnd).width() if bnd is not None else cell.bbox().width()
+if mode == "mirror":
+    top.transform(db.Trans(db.Trans.M90, w, 0))
+elif mode == "addli1":
+    top.shapes(ly.layer(67, 20)).insert(db.Box(-600, 1200, -430, 1370))  # 0.17 x 0.17 um clear of the cell
+elif mode:
+    sys.exit(f"kit_copy: unknown mode {mode}")
+ly.write(out)

@@ -1,0 +1,90 @@
+#!/usr/bin/env bash
+# Liberty files of every characterized corner (scripts/char):
+#  (a) OpenSTA reads each one without a warning and times a netlist holding every cell;
+#  (b) the header equals the spec (indices, thresholds, limits, operating conditions, units);
+#  (c) every figure of the committed views/lib/<lib>__<corner>.lib lies within the spec's tolerance
+#      (liberty_rel, or liberty_abs_ns for times) of the regenerated one, with the same structure.
+# Damaged cases each check must catch: a Liberty OpenSTA warns about; spec copies with one value
+# changed; a delay 1.5 % off (must fail), 0.5 % off (must pass), halved (must fail); a table row
+# dropped; an unknown corner given to the characterizer.
+set -u
+: "${ROOT:?}" "${BUILD:?}"
+LIBREF=${LIBREF:-$BUILD/libs.ref/vadda}
+T=$BUILD/tests/40_liberty
+CASES=$ROOT/tests/cases/char
+CHAR=$ROOT/scripts/char
+rm -rf "$T"; mkdir -p "$T"
+fails=0
+ok()    { echo "ok - $*"; }
+notok() { echo "not ok - $*"; fails=$((fails + 1)); }
+check()    { local what=$1; shift; if "$@" >>"$T/log" 2>&1; then ok "$what"; else notok "$what"; fi; }
+fails_as() { local what=$1; shift; if "$@" >>"$T/log" 2>&1; then notok "$what (passed)"; else ok "$what"; fi; }
+
+LIBNAME=$(tclsh "$ROOT/scripts/spec.tcl" library name)
+CORNERS=$(tclsh "$ROOT/scripts/spec.tcl" characterized)
+ABS_NS=$(tclsh "$ROOT/scripts/spec.tcl" tolerance liberty_abs_ns)
+# the cells: CELLS if set, else every cells/<cell>/ with <cell>.mag and function.tcl
+cells=${CELLS:-$(for m in "$ROOT"/cells/*/*.mag; do c=$(basename "$m" .mag)
+        [ "$(basename "$(dirname "$m")")" = "$c" ] && [ -f "$ROOT/cells/$c/function.tcl" ] && echo "$c"; done)}
+[ -n "$cells" ] || notok "no cells/<cell>/<cell>.mag with a function.tcl"
+
+# OpenSTA reads LIB ($1) with no warning or error and reports a path (scratch dir $2)
+sta_clean() {
+    tclsh "$CASES/sta_read.tcl" "$ROOT" "$1" "$2" $cells || return 1
+    sta -no_init -no_splash -exit "$2/read.tcl" >"$2/sta.out" 2>&1
+    cat "$2/sta.out"
+    ! grep -qiE 'warning|error' "$2/sta.out" && grep -q 'data arrival time' "$2/sta.out"
+}
+header_ok() { tclsh "$CHAR/check_header.tcl" "$@"; }
+same_lib()  { tclsh "$CHAR/compare_liberty.tcl" "$@"; }
+# a damaged delay differs from its original by more than the absolute floor (the case is meaningful)
+beyond_abs() { awk -v a="$1" -v b="$2" -v t="$ABS_NS" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d > t) }'; }
+
+for k in $CORNERS; do
+    lib=$LIBREF/lib/${LIBNAME}__$k.lib
+    committed=${VIEWS_LIB:-$ROOT/views/lib}/${LIBNAME}__$k.lib
+    d=$T/$k; mkdir -p "$d"
+    if [ ! -s "$lib" ]; then notok "$k: regenerated Liberty $lib missing"; continue; fi
+    for c in $cells; do
+        check "$k: Liberty has cell $c" grep -q "cell (\"$c\")" "$lib"
+    done
+
+    # (a) OpenSTA
+    check "$k: OpenSTA reads the Liberty without a warning and times every cell" sta_clean "$lib" "$d/sta"
+    sed '0,/timing_sense : "positive_unate"/s//timing_sense : "positive_unat"/' "$lib" >"$d/sense.lib"
+    fails_as "$k: damaged: an unknown timing_sense makes OpenSTA warn" sta_clean "$d/sense.lib" "$d/sta_sense"
+
+    # (b) header against the spec, and against spec copies with one value changed
+    check "$k: header equals spec/signoff.tcl" header_ok "$lib" "$k"
+    i=0
+    for key in "index slew" "index load" "thresholds delay" "thresholds slew_lower" "thresholds slew_upper" \
+               "limits max_transition" "limits max_capacitance_x1" "corners $k voltage" "corners $k temperature"; do
+        i=$((i + 1))
+        what=$(tclsh "$CASES/damage_spec.tcl" "$ROOT/spec/signoff.tcl" "$d/spec_$i.tcl" $key)
+        fails_as "$k: damaged spec ($what) fails the header check" header_ok "$lib" "$k" "$d/spec_$i.tcl"
+    done
+
+    # (c) committed against regenerated
+    if [ -s "$committed" ]; then
+        check "$k: committed $committed within tolerance of the regenerated Liberty" same_lib "$committed" "$lib"
+    else
+        notok "$k: committed $committed missing (make update-views, then commit it)"
+    fi
+    read -r old off15 < <(tclsh "$CASES/damage_liberty.tcl" "$lib" "$d/off15.lib" 1.015)
+    check "$k: the 1.5 % damage ($old -> $off15 ns) is beyond ${ABS_NS} ns" beyond_abs "$old" "$off15"
+    fails_as "$k: damaged: one delay 1.5 % off ($old -> $off15 ns) fails the comparison" same_lib "$lib" "$d/off15.lib"
+    read -r old off05 < <(tclsh "$CASES/damage_liberty.tcl" "$lib" "$d/off05.lib" 1.005)
+    check "$k: one delay 0.5 % off ($old -> $off05 ns) passes the comparison" same_lib "$lib" "$d/off05.lib"
+    read -r old half < <(tclsh "$CASES/damage_liberty.tcl" "$lib" "$d/half.lib" 0.5)
+    fails_as "$k: damaged: one delay halved ($old -> $half ns) fails the comparison" same_lib "$lib" "$d/half.lib"
+    awk '/values \(/ && !done { sub(/values \("[^"]*", \\/, "values ("); done = 1 } { print }' "$lib" >"$d/row.lib"
+    fails_as "$k: damaged: a table row dropped fails the comparison" same_lib "$lib" "$d/row.lib"
+done
+
+# an unknown corner stops the characterizer with a clear error
+out=$(tclsh "$CHAR/characterize.tcl" no_such_corner -run "$T/unknown" 2>&1); rc=$?
+if [ $rc -ne 0 ] && grep -q "unknown corner 'no_such_corner'" <<<"$out"; then
+    ok "an unknown corner stops the characterizer (exit $rc: $out)"
+else notok "unknown corner: exit $rc: $out"; fi
+
+exit $((fails > 0))

@@ -1,0 +1,106 @@
+#!/usr/bin/env bash
+# The independent bench (bench/): at the typical corner every Liberty entry type of every cell agrees
+# with the bench's own simulation; damaged copies of the Liberty, made here, are each caught; the
+# worst arc re-simulates within the spec's resim tolerance of the committed Liberty, a copy 6 % off
+# fails it and one 4 % off passes.
+# BENCH_CELLS, BENCH_LIB, BENCH_NETLIST, BENCH_REF override the cell list and files (to try the bench on
+# another cell); the defaults are the build tree's.
+cd "$ROOT" || exit 1
+T=$BUILD/tests/50_bench; rm -rf "$T"; mkdir -p "$T"
+LIBREF=${LIBREF:-$BUILD/libs.ref/vadda}
+WORK=${WORK:-$BUILD/work}
+fails=0
+ok()  { echo "ok - $*"; }
+bad() { echo "not ok - $*"; fails=$((fails+1)); }
+
+corner=$(tclsh scripts/spec.tcl typical) || { bad "no typical corner in the spec"; exit 1; }
+cells=${BENCH_CELLS:-$(make -s --no-print-directory -C "$ROOT" bench-cells 2>/dev/null)}
+[ -n "$cells" ] || { bad "no cells to bench"; exit 1; }
+DAMAGE="tclsh tests/cases/bench/damage.tcl"
+
+# run NAME LIB [REF]: the bench on LIB (reusing the decks make already ran), report in $T/NAME.txt
+run() {
+    local name=$1 lib=$2 ref=$3
+    tclsh bench/bench.tcl -cell "$cell" -corner "$corner" -lib "$lib" -netlist "$net" \
+        -work "$WORK/bench/${cell}_$corner" -jobs 2 ${ref:+-resim "$ref"} >"$T/$name.txt" 2>"$T/$name.err"
+}
+# caught NAME KIND WHAT LIB: the bench exits 1 and fails a KIND line it passed on the undamaged Liberty
+caught() {
+    local name=$1 kind=$2 what=$3 lib=$4 rc new
+    run "$name" "$lib"; rc=$?
+    new=$(grep -E "^FAIL $kind " "$T/$name.txt" | cut -c1-60 | grep -vxF -f <(grep -E "^FAIL" "$T/$cell.clean.txt" | cut -c1-60))
+    if [ $rc -eq 1 ] && [ -n "$new" ]; then ok "$cell: $what is caught ($(head -n 1 <<<"$new" | tr -s ' '))"
+    else bad "$cell: $what is not caught (exit $rc; $(grep -E "^FAIL $kind " "$T/$name.txt" | head -n 1 | tr -s ' '))"; fi
+}
+
+for cell in $cells; do
+    lib=${BENCH_LIB:-$LIBREF/lib/vadda__$corner.lib}
+    net=${BENCH_NETLIST:-$LIBREF/spice/$cell.pex.spice}
+    ref=${BENCH_REF:-views/lib/vadda__$corner.lib}
+    for f in "$lib" "$net" "$ref"; do [ -f "$f" ] || bad "$cell: missing $f"; done
+    [ -f "$lib" ] && [ -f "$net" ] || continue
+
+    # The undamaged Liberty: every entry type agrees.
+    run "$cell.clean" "$lib" "$([ -f "$ref" ] && echo "$ref")"; rc=$?
+    if [ $rc -ge 2 ]; then bad "$cell: the bench did not run (exit $rc): $(tail -n 3 "$T/$cell.clean.err" | tr '\n' ' ')"; continue; fi
+    for kind in index timing_sense cell_rise cell_fall rise_transition fall_transition rise_power fall_power \
+                rise_capacitance fall_capacitance capacitance leakage_power cell_leakage max_transition max_capacitance; do
+        n=$(grep -cE "^(PASS|FAIL) $kind " "$T/$cell.clean.txt")
+        f=$(grep -cE "^FAIL $kind " "$T/$cell.clean.txt")
+        worst=$(grep -E "^(PASS|FAIL) $kind " "$T/$cell.clean.txt" | grep -oE 'dev= *[-+][0-9.]+' | sed 's/dev= *//' \
+                | awk '{a = $1 < 0 ? -$1 : $1; if (a >= m) { m = a; w = $1 }} END { if (NR) print w "%" }')
+        if [ "$n" -gt 0 ] && [ "$f" -eq 0 ]; then ok "$cell $corner: $kind agrees with the bench ($n figures${worst:+, worst $worst})"
+        elif [ "$n" -eq 0 ]; then bad "$cell $corner: no $kind figure checked"
+        else bad "$cell $corner: $kind: $f of $n disagree: $(grep -E "^FAIL $kind " "$T/$cell.clean.txt" | head -n 2 | tr -s ' ' | tr '\n' ';')"; fi
+    done
+    [ $rc -eq 0 ] && ok "$cell $corner: the bench passes the built Liberty" || bad "$cell $corner: the bench fails the built Liberty (exit $rc)"
+
+    # Damaged copies, each must be caught by the entry type it breaks.
+    out1=$(grep -E '^(PASS|FAIL) cell_rise ' "$T/$cell.clean.txt" | head -n 1 | awk '{print $3}' | cut -d'<' -f1)
+    d=$T/$cell
+    $DAMAGE "$lib" "$d.halved.lib" "$cell" scale-table "$out1" timing 0 cell_rise 0.5 \
+        && caught halved cell_rise "a cell_rise table halved" "$d.halved.lib"
+    $DAMAGE "$lib" "$d.swapped.lib" "$cell" swap-tables "$out1" timing 0 cell_rise cell_fall \
+        && caught swapped "cell_(rise|fall)" "cell_rise and cell_fall swapped" "$d.swapped.lib"
+    $DAMAGE "$lib" "$d.sense.lib" "$cell" flip-sense "$out1" 0 \
+        && caught sense timing_sense "a timing_sense swapped" "$d.sense.lib"
+    in1=$(grep -E '^(PASS|FAIL) capacitance ' "$T/$cell.clean.txt" | head -n 1 | awk '{print $3}')
+    $DAMAGE "$lib" "$d.cap.lib" "$cell" scale-attr "$in1" capacitance 2 \
+        && caught cap capacitance "input $in1 capacitance doubled" "$d.cap.lib"
+    $DAMAGE "$lib" "$d.power1.lib" "$cell" scale-table "$out1" internal_power 0 rise_power 2 \
+        && $DAMAGE "$d.power1.lib" "$d.power.lib" "$cell" scale-table "$out1" internal_power 0 fall_power 2 \
+        && caught power "(rise|fall)_power" "internal power doubled" "$d.power.lib"
+    $DAMAGE "$lib" "$d.leak.lib" "$cell" scale-attr - cell_leakage_power 2 \
+        && caught leak cell_leakage "cell_leakage_power doubled" "$d.leak.lib"
+    $DAMAGE "$lib" "$d.leakstate.lib" "$cell" scale-leakage 0 2 \
+        && caught leakstate leakage_power "one state's leakage doubled" "$d.leakstate.lib"
+    $DAMAGE "$lib" "$d.maxcap.lib" "$cell" maxcap-min-index "$out1" \
+        && caught maxcap max_capacitance "max_capacitance replaced by the smallest load index" "$d.maxcap.lib"
+
+    # Regression: one arc re-simulates within the spec's resim tolerance of the committed Liberty.
+    [ -f "$ref" ] || continue
+    resim=$(grep -E '^(PASS|FAIL) resim ' "$T/$cell.clean.txt")
+    if [ -n "$resim" ] && ! grep -q '^FAIL resim' <<<"$resim"; then
+        ok "$cell $corner: the worst arc re-simulates within the resim tolerance ($(tr -s ' ' <<<"$resim" | cut -d' ' -f3-9 | tr '\n' ';'))"
+    else bad "$cell $corner: resim: $(tr -s ' ' <<<"$resim" | tr '\n' ';')"; fi
+    # the last resim figure (its second point), set 6 % and 4 % off the bench's own value in a copy
+    line=$(grep -E '^(PASS|FAIL) resim ' "$T/$cell.clean.txt" | tail -n 1)
+    read -r rpin rgroup rpos <<<"$(sed -E 's/.* cell_rise ([A-Za-z0-9_]+) timing#([0-9]+) \(([0-9]+,[0-9]+)\).*/\1 \2 \3/' <<<"$line")"
+    sim=$(grep -oE 'sim=[-+0-9.e]+' <<<"$line" | cut -d= -f2)
+    if [ -z "$sim" ] || [ -z "$rpos" ]; then bad "$cell: no resim figure to damage"; continue; fi
+    for off in 1.06 0.94 1.04 0.96; do
+        v=$(awk -v s="$sim" -v k="$off" 'BEGIN{printf "%.9g", s*k}')
+        big=$(awk -v s="$sim" -v k="$off" -v a="$(tclsh scripts/spec.tcl tolerance resim_abs_ns)" 'BEGIN{d=s*k-s; if (d<0) d=-d; print (d>a)}')
+        [ "$big" = 1 ] || bad "$cell: $off off the resim figure is not more than the absolute limit"
+        $DAMAGE "$ref" "$d.resim$off.lib" "$cell" set-value "$rpin" timing "$rgroup" cell_rise ${rpos/,/ } "$v" || { bad "damage failed"; continue; }
+        run "resim$off" "$lib" "$d.resim$off.lib"
+        r=$(grep -E "^(PASS|FAIL) resim +cell_rise $rpin timing#$rgroup \($rpos\)" "$T/resim$off.txt")
+        case $off in
+            1.06|0.94) grep -q '^FAIL' <<<"$r" && ok "$cell: a resim figure x$off fails the regression ($(tr -s ' ' <<<"$r" | cut -d' ' -f4-8))" \
+                                            || bad "$cell: a resim figure x$off passes: $r" ;;
+            *)         grep -q '^PASS' <<<"$r" && ok "$cell: a resim figure x$off passes the regression ($(tr -s ' ' <<<"$r" | cut -d' ' -f4-8))" \
+                                            || bad "$cell: a resim figure x$off fails: $r" ;;
+        esac
+    done
+done
+exit $((fails > 0))

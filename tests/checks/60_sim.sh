@@ -1,0 +1,92 @@
+#!/usr/bin/env bash
+# 60_sim: ngspice on each cell's extracted netlist with parasitics agrees with its Verilog model at the
+# spec's typical and slow corners (every input state, every single-input toggle); a model with a wrong
+# function and a layout copy with an inner node cut must both fail that check.
+set -u
+cd "$ROOT"
+BUILD=${BUILD:-$ROOT/build}
+LIBREF=$BUILD/libs.ref/vadda
+T=$BUILD/tests/60_sim
+rm -rf "$T" && mkdir -p "$T"
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
+failed=0
+ok() { echo "ok - $*"; }
+notok() { echo "not ok - $*"; failed=1; }
+
+cells=$(make -s --no-print-directory -C "$ROOT" sim-cells)
+typical=$(tclsh scripts/spec.tcl typical)
+slow=$(tclsh scripts/spec.tcl slow)
+
+# run_sim: cell corner netlist model dir; exit status 0 pass, 1 functional failure, 2 no result
+run_sim() {
+    mkdir -p "$5"
+    tclsh scripts/sim/run_sim.tcl -cell "$1" -corner "$2" -netlist "$3" -model "$4" -dir "$5" \
+        -report "$5/report.md" >"$5/run.out" 2>&1
+}
+# the count line run_sim writes when every state and toggle is right
+full_count() {
+    echo "source cells/$1/function.tcl; set n [llength [dict get \$cell inputs]];
+          puts \"states [expr {1<<\$n}]/[expr {1<<\$n}] right, toggles [expr {\$n<<\$n}]/[expr {\$n<<\$n}] right\"" | tclsh
+}
+
+for cell in $cells; do
+    model=cells/$cell/$cell.v
+    pex=$LIBREF/spice/$cell.pex.spice
+    count=$(full_count "$cell")
+    for corner in $typical $slow; do
+        d=$T/$cell/$corner
+        run_sim "$cell" "$corner" "$pex" "$model" "$d"; rc=$?
+        if [ $rc -eq 0 ] && grep -q "^RESULT PASS" "$d/report.md" && grep -q "^$count" "$d/report.md"; then
+            ok "$cell at $corner: extracted netlist matches $model ($count)"
+        else
+            notok "$cell at $corner: extracted netlist vs $model: $(tail -n 1 "$d/run.out") (report $d/report.md)"
+        fi
+        if [ -f "$BUILD/signoff/sim/${cell}_$corner.pass" ] && grep -q "^RESULT PASS" "$BUILD/signoff/sim/${cell}_$corner.md"; then
+            ok "$cell at $corner: make sim wrote a passing report"
+        else
+            notok "$cell at $corner: no passing $BUILD/signoff/sim/${cell}_$corner.md from make sim"
+        fi
+    done
+
+    # damaged: the model with a wrong function (its last output inverted)
+    d=$T/$cell/wrong_model
+    mkdir -p "$d"
+    if tclsh tests/cases/sim/wrong_model.tcl "$cell" "$model" "$d/$cell.v" 2>"$d/make.err"; then
+        run_sim "$cell" "$typical" "$pex" "$d/$cell.v" "$d/run"; rc=$?
+        if [ $rc -eq 1 ] && grep -q "^RESULT FAIL" "$d/run/report.md"; then
+            ok "$cell: a model with a wrong function fails the check ($(tail -n 1 "$d/run/run.out"))"
+        else
+            notok "$cell: a model with a wrong function was not caught (exit $rc, $d/run/report.md)"
+        fi
+    else
+        notok "$cell: could not write the wrong-function model: $(cat "$d/make.err")"
+    fi
+
+    # damaged: a copy of the layout with the inner node that drives an output cut (its li1 erased)
+    d=$T/$cell/cut
+    mkdir -p "$d"
+    case=tests/cases/sim/$cell.cut
+    if [ ! -f "$case" ]; then
+        notok "$cell: no inner-node cut case $case"
+        continue
+    fi
+    pin=$(grep -v '^#' "$case" | head -n 1)
+    rails=$(echo "source cells/$cell/function.tcl; puts [dict get \$cell power]" | tclsh)
+    node=$(tclsh tests/cases/sim/inner_node.tcl "$pex" "$pin" $rails 2>"$d/node.err")
+    cp "cells/$cell/$cell.mag" "$d/$cell.mag"
+    CUT_MAG=$d/$cell.mag CUT_NODE=$node $MAGIC tests/cases/sim/cut_inner_node.tcl </dev/null >"$d/cut.log" 2>&1
+    if [ -n "$node" ] && grep -q "^CUT-DONE" "$d/cut.log" \
+        && MAG=$d/$cell.mag OUT=$d/$cell.pex.spice EXTDIR=$d/ext $MAGIC scripts/magic/extract_pex.tcl </dev/null >"$d/ext.log" 2>&1 \
+        && [ -s "$d/$cell.pex.spice" ]; then
+        run_sim "$cell" "$typical" "$d/$cell.pex.spice" "$model" "$d/run"; rc=$?
+        if [ $rc -eq 1 ] && grep -q "^RESULT FAIL" "$d/run/report.md"; then
+            ok "$cell: layout with inner node $node (drives $pin) cut fails the check ($(tail -n 1 "$d/run/run.out"))"
+        else
+            notok "$cell: layout with inner node $node (drives $pin) cut was not caught (exit $rc, $d/run/report.md)"
+        fi
+    else
+        notok "$cell: could not cut the inner node driving $pin ('$node' $(cat "$d/node.err"); $(grep CUT- "$d/cut.log"); logs in $d)"
+    fi
+done
+[ -n "$cells" ] || notok "no cells from make sim-cells"
+exit $failed

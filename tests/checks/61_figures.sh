@@ -1,0 +1,133 @@
+#!/usr/bin/env bash
+# 61_figures: each cell's side-by-side figures are regenerated from measurement here (cell and kit peer
+# on the same bench); the build's report and datasheet and the committed reports/<cell>.md agree with
+# them within the spec's report_rel; FIGURES-PENDING.md holds exactly the rows of the missed goals;
+# the pending logic lists a figure 6 % past its goal and not one 6 % inside; the kit peer on this bench
+# agrees with the kit Liberty within kit_bench_rel. Each comparison has a damaged case that must fail.
+set -u
+cd "$ROOT"
+BUILD=${BUILD:-$ROOT/build}
+LIBREF=$BUILD/libs.ref/vadda
+FIG=$BUILD/signoff/figures
+T=$BUILD/tests/61_figures
+rm -rf "$T" && mkdir -p "$T"
+failed=0
+ok() { echo "ok - $*"; }
+notok() { echo "not ok - $*"; failed=1; }
+edit() { tclsh tests/cases/figures/edit_figures.tcl "$@"; }
+cases() { grep -v '^#' "$1" | grep -v '^[[:space:]]*$'; }
+
+cells=$(make -s --no-print-directory -C "$ROOT" figure-cells)
+corner=$(tclsh scripts/spec.tcl typical)
+report_rel=$(tclsh scripts/spec.tcl tolerance report_rel)
+bench_rel=$(tclsh scripts/spec.tcl tolerance kit_bench_rel)
+
+for cell in $cells; do
+    peer=$(echo "source cells/$cell/function.tcl; puts [dict get \$cell kit_peer]" | tclsh)
+    kitlib=${peer%%__*}
+    R=$T/$cell
+    mkdir -p "$R/fig/kit"
+
+    # the figures exist
+    for f in "$FIG/$cell.md" "$LIBREF/doc/$cell.md" "reports/$cell.md"; do
+        if [ -s "$f" ]; then ok "$cell: $f exists"; else notok "$cell: $f missing (make figures; make update-figures)"; fi
+    done
+
+    # regenerate from measurement
+    if tclsh scripts/figures/measure.tcl -cell "$cell" -netlist "$LIBREF/spice/$cell.pex.spice" -subckt "$cell" \
+            -corner "$corner" -mag "cells/$cell/$cell.mag" -dir "$R/run/$cell" -out "$R/fig/$cell.tcl" >"$R/measure.out" 2>&1 \
+        && tclsh scripts/figures/measure.tcl -cell "$cell" -netlist "$BUILD/kitref/$peer.pex.spice" -subckt "$peer" \
+            -corner "$corner" -lef "$PDK_ROOT/$PDK/libs.ref/$kitlib/lef/$kitlib.lef" -dir "$R/run/kit" \
+            -out "$R/fig/kit/$peer.tcl" >>"$R/measure.out" 2>&1 \
+        && tclsh scripts/figures/report.tcl -cell "$cell" -fig "$R/fig/$cell.tcl" -kit "$R/fig/kit/$peer.tcl" \
+            -report "$R/$cell.md" -datasheet "$R/doc/$cell.md" -model "cells/$cell/$cell.v" -truthdir "$R/truth" \
+            >>"$R/measure.out" 2>&1; then
+        ok "$cell: figures regenerated from measurement beside $peer ($(grep '^measure' "$R/measure.out" | tr '\n' ';'))"
+    else
+        notok "$cell: figures could not be regenerated: $(tail -n 3 "$R/measure.out")"
+        continue
+    fi
+
+    # the build's report and datasheet and the committed report agree with the regenerated ones
+    for pair in "$FIG/$cell.md:build report" "$LIBREF/doc/$cell.md:datasheet" "reports/$cell.md:committed report"; do
+        f=${pair%%:*}; what=${pair#*:}
+        regen=$R/$cell.md; [ "$what" = datasheet ] && regen=$R/doc/$cell.md
+        if [ -s "$f" ] && tclsh scripts/figures/compare.tcl "$f" "$regen" >"$R/compare.out" 2>&1; then
+            ok "$cell: $what $f agrees with the regenerated one (numbers within $report_rel)"
+        else
+            notok "$cell: $what $f differs from the regenerated one: $(head -n 4 "$R/compare.out" | tr '\n' ' ')"
+        fi
+    done
+    # the comparison passes a shift inside report_rel and catches one just past it
+    while IFS=';' read -r row shift passes; do
+        factor=$(echo "puts [expr {1 + $shift * $report_rel}]" | tclsh)
+        edit report "$R/$cell.md" "$R/shifted.md" "$row" "$factor" >/dev/null
+        if tclsh scripts/figures/compare.tcl "$R/$cell.md" "$R/shifted.md" >/dev/null 2>&1; then got=yes; else got=no; fi
+        if [ "$got" = "$passes" ]; then
+            ok "$cell: report with '$row' shifted by $shift x report_rel: comparison passes=$got"
+        else
+            notok "$cell: report with '$row' shifted by $shift x report_rel: comparison passes=$got, expected $passes"
+        fi
+    done < <(cases tests/cases/figures/report_shift.txt)
+
+    # FIGURES-PENDING.md holds exactly this cell's rows regenerated from the measurement
+    cp FIGURES-PENDING.md "$R/pending.md"
+    tclsh scripts/figures/pending.tcl -pending "$R/pending.md" -figdir "$R/fig" "$cell"
+    grep "^| $cell |" FIGURES-PENDING.md >"$R/rows.committed"
+    grep "^| $cell |" "$R/pending.md" >"$R/rows.regen"
+    if tclsh scripts/figures/compare.tcl "$R/rows.committed" "$R/rows.regen" >"$R/compare.out" 2>&1; then
+        ok "$cell: FIGURES-PENDING.md holds exactly the rows of the missed goals ($(wc -l <"$R/rows.regen") rows)"
+    else
+        notok "$cell: FIGURES-PENDING.md rows differ from the regenerated ones: $(head -n 4 "$R/compare.out" | tr '\n' ' ')"
+    fi
+    # damaged: a row dropped or added must not compare equal
+    { cat "$R/rows.regen"; echo "| $cell | area | <= 1 sites | 99.00 sites | reports/$cell.md |"; } >"$R/rows.extra"
+    if tclsh scripts/figures/compare.tcl "$R/rows.extra" "$R/rows.regen" >/dev/null 2>&1; then
+        notok "$cell: an extra pending row was not caught by the comparison"
+    else
+        ok "$cell: an extra pending row is caught by the comparison"
+    fi
+
+    # the pending logic: 6 % past a goal is listed, 6 % inside is not
+    i=0
+    while IFS=';' read -r figure factor listed; do
+        i=$((i + 1))
+        name=$(edit goal "$cell" "$R/fig" "$R/goal$i" "$figure" "$factor")
+        cp FIGURES-PENDING.md "$R/goal$i/pending.md"
+        tclsh scripts/figures/pending.tcl -pending "$R/goal$i/pending.md" -figdir "$R/goal$i" "$cell"
+        if grep -qF "| $cell | $name |" "$R/goal$i/pending.md"; then got=yes; else got=no; fi
+        if [ "$got" = "$listed" ]; then
+            ok "$cell: $name at $factor x its goal: listed=$got"
+        else
+            notok "$cell: $name at $factor x its goal: listed=$got, expected $listed"
+        fi
+    done < <(cases tests/cases/figures/goal_cases.txt)
+
+    # the bench: the kit peer measured here agrees with the kit Liberty at the same point
+    tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/fig/kit/$peer.tcl" -dir "$R/liberty" | tee "$R/bench.out"
+    [ "${PIPESTATUS[0]}" -eq 0 ] || failed=1
+    while IFS=';' read -r family factor; do
+        what=$(edit scale "$R/fig/kit/$peer.tcl" "$R/damaged.tcl" "$family" "$factor")
+        if tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/damaged.tcl" -dir "$R/liberty_damaged" >/dev/null 2>&1; then
+            notok "$cell: bench figures with $what x $factor were not caught by the bench check"
+        else
+            ok "$cell: bench figures with $what x $factor are caught by the bench check"
+        fi
+    done < <(cases tests/cases/figures/bench_damage.txt)
+    while IFS=';' read -r family shift passes; do
+        rel=$(echo "puts [expr {$shift * $bench_rel}]" | tclsh)
+        what=$(edit setrel "$R/fig/kit/$peer.tcl" "$R/liberty/liberty.tcl" "$R/shifted.tcl" "$family" "$rel")
+        if tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/shifted.tcl" -dir "$R/liberty_shifted" >/dev/null 2>&1; then
+            got=yes
+        else
+            got=no
+        fi
+        if [ "$got" = "$passes" ]; then
+            ok "$cell: bench $what at $shift x kit_bench_rel from the Liberty: check passes=$got"
+        else
+            notok "$cell: bench $what at $shift x kit_bench_rel from the Liberty: check passes=$got, expected $passes"
+        fi
+    done < <(cases tests/cases/figures/bench_limit.txt)
+done
+[ -n "$cells" ] || notok "no cells from make figure-cells"
+exit $failed

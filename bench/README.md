@@ -1,0 +1,37 @@
+# bench: the independent bench
+
+Re-simulates a cell's Liberty file in its own ngspice decks and compares every entry type. It shares no
+code with `scripts/char/`: its Liberty reader (`liberty.tcl`), decks (`spice.tcl`) and measurements
+(`bench.tcl`) are written from the Liberty format and SPICE directly. Limits are in `tolerances.tcl`,
+sign-off values (corners, indices, limits, the resim tolerance) come from `spec/signoff.tcl`.
+
+    tclsh bench/bench.tcl -cell vadda_fa_1 -corner tt_025C_1v80 -lib LIB -netlist PEX.spice -work DIR \
+        ?-report FILE? ?-resim COMMITTED.lib? ?-jobs 2?
+
+`make bench` writes `build/bench/<cell>_<corner>.txt` for every cell and characterized corner;
+`tests/checks/50_bench.sh` runs it at tt and damages copies of the Liberty that must each fail.
+
+What is measured, and how:
+- Waveforms: a linear input ramp whose slew-threshold span (from the Liberty header) is the table's
+  slew times `slew_derate_from_library`; delay from the input's `input_threshold_pct` crossing to the
+  output's `output_threshold_pct` crossing; transition = threshold span / derate.
+- One cell instance per (loaded output, toggled input, side-input state), with its own supply source; the
+  other outputs unloaded. Each instance sees the input rise, then fall.
+- Timing: a timing group (related pin + timing_sense, and its `when` if any) is compared with the worst
+  of the side states whose simulated behaviour is that sense, at (2,2) and (5,4) (1-based slew, load).
+  Where rise and fall agree within twice the limit at both, one more point is added: the table position
+  where the Liberty's rise and fall differ most, so a swap of the two tables is visible.
+- timing_sense: which output edge follows which input edge in each side state; the Liberty's groups per
+  (output, input) must be exactly the simulated senses (two groups or non_unate for a non-unate arc).
+- Internal power: supply energy over the edge's window, less the static current, less half of C*V^2 of
+  the load (the switching energy a power tool adds per output toggle), in pJ; the mean over every
+  (side state, input edge) that gives that output edge.
+- Capacitance: the charge an input takes over its edge / VDD, the mean over states, points and loads.
+- Leakage: DC operating point per input state (gmin 1e-15), V x I of the supply.
+- max_transition equals the spec; max_capacitance equals the largest load index and at least the spec's
+  x1 limit; the output slew at max_capacitance with the largest slew stays within max_transition + 10 %.
+- `-resim`: the worst simulated arc's cell_rise at both points against the committed Liberty, within the
+  spec's `resim_rel` / `resim_abs_ns`.
+
+Decks are cached in the work folder by the checksum of their text (which names the netlist's checksum),
+so damaged copies of a Liberty re-run only the decks they change.
