@@ -22,8 +22,7 @@ BUILD_TARGETS += liberty verilog
 liberty: $(CHAR_LIBS)
 
 $(LIBREF)/lib/$(CHAR_LIBNAME)__%.lib: $(CHAR_INPUTS) | $(DEPS_STAMP)
-	tclsh $(ROOT)/scripts/char/characterize.tcl $* -cells "$(CELLS)" -spicedir $(CHAR_SPICEDIR) \
-		$(if $(CHAR_MAGDIR),-magdir $(CHAR_MAGDIR))
+	tclsh $(ROOT)/scripts/char/characterize.tcl $* -cells "$(CELLS)" -spicedir $(CHAR_SPICEDIR)$(if $(CHAR_MAGDIR), -magdir $(CHAR_MAGDIR))
 
 verilog: $(CHAR_VERILOG)
 

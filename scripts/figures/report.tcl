@@ -114,7 +114,11 @@ lappend d "" "## Pins" ""
 set prows {}
 foreach p $inputs { lappend prows [list $p input [format %.3f [expr {[dict get $fig cin $p] * 1e15}]]] }
 foreach p $outputs { lappend prows [list $p output -] }
-foreach p [dict get $info power] { lappend prows [list $p [expr {[bench::supply_level $p] ? "power" : "ground"}] -] }
+foreach p [dict get $info power] {
+    set kind [expr {[bench::supply_level $p] ? "power" : "ground"}]
+    if {[regexp {^V[PN]B} $p]} { set kind "[expr {$kind eq "power" ? "n-well" : "p-well"}] bias" }
+    lappend prows [list $p $kind -]
+}
 lappend d {*}[table {pin direction "capacitance (fF)"} $prows]
 lappend d "" "## Area" "" \
     "[dict get $fig width] x [dict get $fig height] um = [format %.2f [dict get $fig sites]] sites = [format %.3f [dict get $fig area]] um2;\

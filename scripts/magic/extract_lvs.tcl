@@ -7,6 +7,8 @@ if {[catch {
     set out    [file normalize $::env(OUT)]
     set extdir [file normalize $::env(EXTDIR)]
     file mkdir $extdir [file dirname $out]
+    # no file lock: another Magic holding the source .mag would make this load read-only (nothing is saved)
+    locking disable
     load $mag
     select top cell
     extract path $extdir

@@ -10,6 +10,8 @@ if {[catch {
     set extdir [file normalize $::env(EXTDIR)]
     set cell   [file rootname [file tail $mag]]
     file mkdir $extdir [file dirname $out]
+    # no file lock: another Magic holding the source .mag would make this load read-only (nothing is saved)
+    locking disable
     load $mag
     select top cell
     extract path $extdir

@@ -9,6 +9,9 @@ if {[catch {
     set mag [file normalize $::env(MAG)]
     set out [file normalize $::env(OUT)]
     if {[file extension $out] ne ".lef"} { error "OUT must end in .lef: $out" }
+    # another Magic holding the .mag (its file lock) would make this load read-only, and a read-only
+    # cell is not the edit root: lef write then drops the LEF header. Nothing here writes the source.
+    locking disable
     load $mag
     select top cell
     property LEFclass CORE
@@ -17,6 +20,8 @@ if {[catch {
     file mkdir [file dirname $out]
     lef write $out -toplayer
     if {![file exists $out]} { error "lef write produced no $out" }
+    set f [open $out]; set first [gets $f]; close $f
+    if {![string match "VERSION *" $first]} { error "$out has no LEF header (cell loaded read-only?)" }
 } err]} {
     puts stderr "lef.tcl: $err"
     exit 1
