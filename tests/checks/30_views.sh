@@ -100,7 +100,7 @@ for c in $cells; do
         caught "$c: damaged LEF, $p pin rectangle moved 1 um, fails the LEF check" "$T/$c/pin_moved_$p.txt" "^  $p " \
             lef_check "$T/$c/pin_moved_$p.lef" "$c" "$T/$c/pin_moved_$p.txt"
     done
-    printf 'locking disable\nload %s\nlef write %s -hide\nquit -noprompt\n' "$ROOT/cells/$c/$c.mag" "$T/$c/hide.lef" >"$T/$c/hide.tcl"
+    printf 'locking disable\nload %s\nselect top cell\nlef write %s -hide\nquit -noprompt\n' "$ROOT/cells/$c/$c.mag" "$T/$c/hide.lef" >"$T/$c/hide.tcl"
     $MAGIC "$T/$c/hide.tcl" </dev/null >>"$T/log" 2>&1
     caught "$c: damaged LEF written with lef write -hide (OBS over the li1 pins) fails the LEF check" "$T/$c/hide.txt" "^obs: FAIL" \
         lef_check "$T/$c/hide.lef" "$c" "$T/$c/hide.txt"
