@@ -101,7 +101,7 @@ proc verdict {kind what lib sim tolname {note ""}} {
     set dev [expr {$sim != 0 ? 100.0 * ($lib - $sim) / abs($sim) : 0.0}]
     if {!$ok} { incr ::failures }
     if {![info exists ::worst($kind)] || abs($dev) > abs($::worst($kind))} { set ::worst($kind) $dev }
-    say [format "%s %-16s %-34s lib=%-12.6g sim=%-12.6g dev=%+7.2f%% limit=%.4g %s" \
+    say [format "%s %-16s %-34s lib=%-12.6g sim=%-12.6g dev=%+.2f%% limit=%.4g %s" \
         [expr {$ok ? "PASS" : "FAIL"}] $kind $what $lib $sim $dev $lim $note]
     return $ok
 }
@@ -155,7 +155,7 @@ proc ramp {slew edge} {
 proc timeline {slew load} {
     set s [expr {$slew * $::t_unit}]
     set c [expr {$load * $::c_unit}]
-    set settle [expr {1.0e-9 + 3.0e4 * $c + 2.0 * $s}]
+    set settle [expr {3.0e-9 + 3.0e4 * $c + 2.0 * $s}]
     set tr [ramp $s rise]; set tf [ramp $s fall]
     set r0 1.0e-10
     set r1 [expr {$r0 + $tr}]
@@ -518,6 +518,15 @@ foreach o $outputs {
 }
 
 # Internal power: per related pin, output rise/fall energies of every side state it toggles in.
+# The outputs that switch when pin makes edge e in side state s (seen in each output's own instance).
+proc switching {pt pin s e} {
+    set out {}
+    foreach kk [array names ::inst] {
+        lassign $::inst($kk) p2 o2 pin2 s2
+        if {$p2 eq $pt && $pin2 eq $pin && $s2 eq $s && [dict get $::meas($kk,$e) out] ne "none"} { lappend out $o2 }
+    }
+    return [lsort $out]
+}
 foreach o $outputs {
     set pin_o [liberty::pin $cell $o]
     foreach ip [liberty::groups $pin_o internal_power] {
@@ -537,11 +546,14 @@ foreach o $outputs {
                     foreach e {r f} {
                         set d $meas($kk,$e)
                         if {[dict get $d out] ne $edge} continue
-                        # Liberty internal energy: the supply's energy less the load's share, half of C*V^2
-                        # on each output edge (the switching energy a power tool adds per toggle).
-                        set eint [expr {[dict get $d energy] - 0.5 * $load * $c_unit * $vdd * $vdd}]
-                        lappend vals [expr {$eint / $e_unit}]
-                        lappend who "[state_name $s]/in_[dict get $d in]"
+                        # Internal energy: what the supply gives less what goes into the load, C*V^2 on a
+                        # rising output and nothing on a falling one (a power tool adds 1/2 C*V^2 per toggle:
+                        # the same per cycle). Shared evenly among the outputs that switch in the same event,
+                        # since a power tool adds each output's internal energy.
+                        set eint [expr {[dict get $d energy] - ($edge eq "rise" ? $load * $c_unit * $vdd * $vdd : 0.0)}]
+                        set nsw [llength [switching $pt $pin $s $e]]
+                        lappend vals [expr {$eint / $e_unit / $nsw}]
+                        lappend who "[state_name $s]/in_[dict get $d in]/[join [switching $pt $pin $s $e] +]"
                     }
                 }
                 if {![llength $vals]} { fact 0 $tname "$o<-$pin $ptname" "no simulated $edge edge"; continue }

@@ -3,7 +3,7 @@
 #   tclsh check_block.tcl all VARIANT               every gate on $BUILD/block/VARIANT
 #   tclsh check_block.tcl <gate> VARIANT FILE...     one gate on the given files (damaged copies in tests)
 # Gates: route, magic_drc, klayout_drc, lvs, transistors, census, sim, sdc, sta, flow_liberty,
-#        no_retyped_values, fresh.
+#        no_retyped_values, fresh, home.
 # Sign-off values come from the spec (env SPEC, default spec/signoff.tcl); the block's own
 # figures (376 transistors, 256 pairs, 16/4/8 cells) come from the request and the netlist.
 set here [file dirname [file normalize [info script]]]
@@ -166,6 +166,24 @@ proc no_retyped_values {variant args} {
     }
 }
 
+# The flow ran with HOME set to a folder emptied before the run (mk/block.mk): afterwards it holds
+# only the empty folders the tools made there (KLayout's ~/.klayout), no file.
+proc home {variant dir} {
+    if {![file isdirectory $dir]} { ok 0 "$variant: the flow's HOME $dir exists"; return }
+    set files {}; set dirs 0; set todo [list $dir]
+    while {[llength $todo]} {
+        set todo [lassign $todo d]
+        foreach e [glob -nocomplain -directory $d -types {f d l hidden} *] {
+            if {[file tail $e] in {. ..}} continue
+            if {[file type $e] eq "directory"} { incr dirs; lappend todo $e } else { lappend files $e }
+        }
+        foreach e [glob -nocomplain -directory $d -types {f d l} *] {
+            if {[file type $e] eq "directory"} { incr dirs; lappend todo $e } else { lappend files $e }
+        }
+    }
+    ok [expr {$files eq ""}] "$variant: the flow's HOME [file tail $dir]/ holds no file ($dirs empty folders made by the tools; files: $files)"
+}
+
 # Every sign-off result is newer than the final layout it judges.
 proc fresh {variant gds args} {
     set stale {}
@@ -184,6 +202,7 @@ proc all {variant} {
     set outs [lmap n {route magic_drc klayout_drc lvs transistors cells sim_structural sim_routed} {set _ $so/$n.txt}]
     foreach corner [dict get $::spec characterized] { lappend outs $so/sta_$corner.txt }
     fresh $variant $base/6_final.gds {*}$outs
+    home $variant $run/home
     route $variant $so/route.txt
     magic_drc $variant $so/magic_drc.txt
     klayout_drc $variant $so/klayout_drc.txt
@@ -200,7 +219,7 @@ proc all {variant} {
 }
 
 set cmd [lindex $argv 0]
-if {$cmd ni {all route magic_drc klayout_drc lvs transistors census sim sdc sta flow_liberty no_retyped_values fresh}} {
+if {$cmd ni {all route magic_drc klayout_drc lvs transistors census sim sdc sta flow_liberty no_retyped_values fresh home}} {
     puts stderr "usage: tclsh check_block.tcl all VARIANT | <gate> VARIANT FILE..."
     exit 2
 }

@@ -7,13 +7,14 @@
 # another cell); the defaults are the build tree's.
 cd "$ROOT" || exit 1
 T=$BUILD/tests/50_bench; rm -rf "$T"; mkdir -p "$T"
-LIBREF=${LIBREF:-$BUILD/libs.ref/vadda}
 WORK=${WORK:-$BUILD/work}
 fails=0
 ok()  { echo "ok - $*"; }
 bad() { echo "not ok - $*"; fails=$((fails+1)); }
 
 corner=$(tclsh scripts/spec.tcl typical) || { bad "no typical corner in the spec"; exit 1; }
+libname=$(tclsh scripts/spec.tcl library name) || { bad "no library name in the spec"; exit 1; }
+LIBREF=${LIBREF:-$BUILD/libs.ref/$libname}
 cells=${BENCH_CELLS:-$(make -s --no-print-directory -C "$ROOT" bench-cells 2>/dev/null)}
 [ -n "$cells" ] || { bad "no cells to bench"; exit 1; }
 DAMAGE="tclsh tests/cases/bench/damage.tcl"
@@ -34,9 +35,9 @@ caught() {
 }
 
 for cell in $cells; do
-    lib=${BENCH_LIB:-$LIBREF/lib/vadda__$corner.lib}
+    lib=${BENCH_LIB:-$LIBREF/lib/${libname}__$corner.lib}
     net=${BENCH_NETLIST:-$LIBREF/spice/$cell.pex.spice}
-    ref=${BENCH_REF:-views/lib/vadda__$corner.lib}
+    ref=${BENCH_REF:-views/lib/${libname}__$corner.lib}
     for f in "$lib" "$net" "$ref"; do [ -f "$f" ] || bad "$cell: missing $f"; done
     [ -f "$lib" ] && [ -f "$net" ] || continue
 
@@ -57,25 +58,26 @@ for cell in $cells; do
 
     # Damaged copies, each must be caught by the entry type it breaks.
     out1=$(grep -E '^(PASS|FAIL) cell_rise ' "$T/$cell.clean.txt" | head -n 1 | awk '{print $3}' | cut -d'<' -f1)
-    d=$T/$cell
-    $DAMAGE "$lib" "$d.halved.lib" "$cell" scale-table "$out1" timing 0 cell_rise 0.5 \
-        && caught halved cell_rise "a cell_rise table halved" "$d.halved.lib"
-    $DAMAGE "$lib" "$d.swapped.lib" "$cell" swap-tables "$out1" timing 0 cell_rise cell_fall \
-        && caught swapped "cell_(rise|fall)" "cell_rise and cell_fall swapped" "$d.swapped.lib"
-    $DAMAGE "$lib" "$d.sense.lib" "$cell" flip-sense "$out1" 0 \
-        && caught sense timing_sense "a timing_sense swapped" "$d.sense.lib"
     in1=$(grep -E '^(PASS|FAIL) capacitance ' "$T/$cell.clean.txt" | head -n 1 | awk '{print $3}')
-    $DAMAGE "$lib" "$d.cap.lib" "$cell" scale-attr "$in1" capacitance 2 \
-        && caught cap capacitance "input $in1 capacitance doubled" "$d.cap.lib"
-    $DAMAGE "$lib" "$d.power1.lib" "$cell" scale-table "$out1" internal_power 0 rise_power 2 \
-        && $DAMAGE "$d.power1.lib" "$d.power.lib" "$cell" scale-table "$out1" internal_power 0 fall_power 2 \
-        && caught power "(rise|fall)_power" "internal power doubled" "$d.power.lib"
-    $DAMAGE "$lib" "$d.leak.lib" "$cell" scale-attr - cell_leakage_power 2 \
-        && caught leak cell_leakage "cell_leakage_power doubled" "$d.leak.lib"
-    $DAMAGE "$lib" "$d.leakstate.lib" "$cell" scale-leakage 0 2 \
-        && caught leakstate leakage_power "one state's leakage doubled" "$d.leakstate.lib"
-    $DAMAGE "$lib" "$d.maxcap.lib" "$cell" maxcap-min-index "$out1" \
-        && caught maxcap max_capacitance "max_capacitance replaced by the smallest load index" "$d.maxcap.lib"
+    d=$T/$cell
+    # damaged NAME KIND WHAT OP ARGS... : a copy with one damage that the bench must fail on KIND
+    damaged() {
+        local name=$1 kind=$2 what=$3; shift 3
+        if $DAMAGE "$lib" "$d.$name.lib" "$cell" "$@" 2>"$T/$name.damage.err"; then caught "$name" "$kind" "$what" "$d.$name.lib"
+        else bad "$cell: could not make the copy with $what: $(head -n 1 "$T/$name.damage.err")"; fi
+    }
+    damaged halved cell_rise "a cell_rise table halved" scale-table "$out1" timing 0 cell_rise 0.5
+    damaged swapped "cell_(rise|fall)" "cell_rise and cell_fall swapped" swap-tables "$out1" timing 0 cell_rise cell_fall
+    damaged sense timing_sense "a timing_sense swapped" flip-sense "$out1" 0
+    damaged cap capacitance "input $in1 capacitance doubled" scale-attr "$in1" capacitance 2
+    if $DAMAGE "$lib" "$d.power1.lib" "$cell" scale-table "$out1" internal_power 0 rise_power 2 2>"$T/power.damage.err"; then
+        lib0=$lib; lib=$d.power1.lib
+        damaged power "(rise|fall)_power" "internal power doubled" scale-table "$out1" internal_power 0 fall_power 2
+        lib=$lib0
+    else bad "$cell: could not make the copy with internal power doubled: $(head -n 1 "$T/power.damage.err")"; fi
+    damaged leak cell_leakage "cell_leakage_power doubled" scale-attr - cell_leakage_power 2
+    damaged leakstate leakage_power "one state's leakage doubled" scale-leakage 0 2
+    damaged maxcap max_capacitance "max_capacitance replaced by the smallest load index" maxcap-min-index "$out1"
 
     # Regression: one arc re-simulates within the spec's resim tolerance of the committed Liberty.
     [ -f "$ref" ] || continue
@@ -92,7 +94,8 @@ for cell in $cells; do
         v=$(awk -v s="$sim" -v k="$off" 'BEGIN{printf "%.9g", s*k}')
         big=$(awk -v s="$sim" -v k="$off" -v a="$(tclsh scripts/spec.tcl tolerance resim_abs_ns)" 'BEGIN{d=s*k-s; if (d<0) d=-d; print (d>a)}')
         [ "$big" = 1 ] || bad "$cell: $off off the resim figure is not more than the absolute limit"
-        $DAMAGE "$ref" "$d.resim$off.lib" "$cell" set-value "$rpin" timing "$rgroup" cell_rise ${rpos/,/ } "$v" || { bad "damage failed"; continue; }
+        $DAMAGE "$ref" "$d.resim$off.lib" "$cell" set-value "$rpin" timing "$rgroup" cell_rise ${rpos/,/ } "$v" 2>"$T/resim.damage.err" \
+            || { bad "$cell: could not make the resim copy x$off: $(head -n 1 "$T/resim.damage.err")"; continue; }
         run "resim$off" "$lib" "$d.resim$off.lib"
         r=$(grep -E "^(PASS|FAIL) resim +cell_rise $rpin timing#$rgroup \($rpos\)" "$T/resim$off.txt")
         case $off in

@@ -55,16 +55,16 @@ for v in $VARIANTS; do
     $SIGNOFF transistors "$R/signoff/lvs/layout.spice" "$W/transistors.txt" >/dev/null 2>&1
     pass_on $CHECK transistors $v "$W/transistors.txt"
 
-    # 3. miswired copies: the nets of a half adder's COUT and SUM swapped, in each netlist
-    tclsh $CASES/swap_pins.tcl "$R/mul4x4_csa.v" ha_r1_w2 COUT SUM "$W/structural_miswired.v" >/dev/null
+    # 3. miswired copies: the nets on a full adder's COUT and SUM swapped, in each netlist
+    tclsh $CASES/swap_pins.tcl "$R/mul4x4_csa.v" fa_r2_w3 COUT SUM "$W/structural_miswired.v" >/dev/null
     $SIGNOFF sim "$W/structural_miswired.v" $v "$W/sim" "$W/sim_structural_miswired.txt" >/dev/null 2>&1
-    caught "$v structural netlist with ha_r1_w2 COUT/SUM swapped (simulation)" $CHECK sim $v "$W/sim_structural_miswired.txt"
-    tclsh $CASES/swap_pins.tcl "$F/6_final.v" ha_r1_w2 COUT SUM "$W/routed_miswired.v" >/dev/null
+    caught "$v structural netlist with fa_r2_w3 (full adder) COUT/SUM swapped (simulation)" $CHECK sim $v "$W/sim_structural_miswired.txt"
+    tclsh $CASES/swap_pins.tcl "$F/6_final.v" fa_r2_w3 COUT SUM "$W/routed_miswired.v" >/dev/null
     $SIGNOFF sim "$W/routed_miswired.v" $v "$W/sim" "$W/sim_routed_miswired.txt" >/dev/null 2>&1
-    caught "$v routed netlist with ha_r1_w2 COUT/SUM swapped (simulation)" $CHECK sim $v "$W/sim_routed_miswired.txt"
-    tclsh $CASES/swap_pins.tcl "$R/signoff/lvs/powered.v" ha_r1_w2 COUT SUM "$W/powered_miswired.v" >/dev/null
+    caught "$v routed netlist with fa_r2_w3 (full adder) COUT/SUM swapped (simulation)" $CHECK sim $v "$W/sim_routed_miswired.txt"
+    tclsh $CASES/swap_pins.tcl "$R/signoff/lvs/powered.v" fa_r2_w3 COUT SUM "$W/powered_miswired.v" >/dev/null
     $SIGNOFF lvs "$R/signoff/lvs/layout.spice" "$W/powered_miswired.v" $v "$W/lvs_miswired" "$W/lvs_miswired.txt" >/dev/null 2>&1
-    caught "$v powered netlist with ha_r1_w2 COUT/SUM swapped (LVS)" $CHECK lvs $v "$W/lvs_miswired.txt"
+    caught "$v powered netlist with fa_r2_w3 (full adder) COUT/SUM swapped (LVS)" $CHECK lvs $v "$W/lvs_miswired.txt"
 done
 
 # 4. damaged copies of the kit variant's layout and results, one per gate

@@ -23,13 +23,13 @@ proc close_of {open} {
     error "damage: unbalanced braces"
 }
 # The nth group header matching re (ending at its opening brace) between from and to, at the top level
-# of that span; returns {open close}.
+# of that span; returns {open close start-of-header}.
 proc group {re from to {nth 0}} {
     set found -1
     set pos $from
     while {[regexp -start $pos -indices -- $re $::text m] && [lindex $m 1] <= $to} {
         set open [lindex $m 1]
-        if {[incr found] == $nth} { return [list $open [close_of $open]] }
+        if {[incr found] == $nth} { return [list $open [close_of $open] [lindex $m 0]] }
         set pos [expr {[close_of $open] + 1}]
     }
     error "damage: group $nth of /$re/ not found"
@@ -48,7 +48,7 @@ proc table_span {pin kind n table} {
     return [group [hdr $table ""] [expr {$g0 + 1}] $g1]
 }
 # values ( "a, b", "c, d" ) inside a table group -> {start end} of the parenthesised text
-proc values_span {t0 t1} {
+proc values_span {t0 t1 args} {
     if {![regexp -start $t0 -indices {values\s*\(([^)]*)\)} $::text -> v] || [lindex $v 1] > $t1} {
         error "damage: no values in table"
     }
@@ -115,8 +115,13 @@ switch -- $op {
     }
     maxcap-min-index {
         lassign $args pin
-        lassign [table_span $pin timing 0 cell_rise] t0 t1
-        regexp -start $t0 -indices {index_2\s*\(\s*"\s*([-+0-9.eE]+)} $text -> first
+        # the first load index of PIN's first cell_rise table, or of the template it names
+        lassign [table_span $pin timing 0 cell_rise] t0 t1 h0
+        if {![regexp -start $t0 -indices {index_2\s*\(\s*"\s*([-+0-9.eE]+)} $text -> first] || [lindex $first 1] > $t1} {
+            regexp -start $h0 {cell_rise\s*\(\s*"?([^")]+)"?\s*\)} $text -> tpl
+            lassign [group [hdr lu_table_template $tpl] 0 $c0] l0 l1
+            regexp -start $l0 -indices {index_2\s*\(\s*"\s*([-+0-9.eE]+)} $text -> first
+        }
         set smallest [string range $text {*}$first]
         lassign [pin_span $pin] p0 p1
         regexp -start $p0 -indices {\mmax_capacitance\s*:\s*([-+0-9.eE]+)} $text -> v

@@ -23,9 +23,11 @@ What is measured, and how:
   where the Liberty's rise and fall differ most, so a swap of the two tables is visible.
 - timing_sense: which output edge follows which input edge in each side state; the Liberty's groups per
   (output, input) must be exactly the simulated senses (two groups or non_unate for a non-unate arc).
-- Internal power: supply energy over the edge's window, less the static current, less half of C*V^2 of
-  the load (the switching energy a power tool adds per output toggle), in pJ; the mean over every
-  (side state, input edge) that gives that output edge.
+- Internal power: supply energy over the edge's window, less the static current, less the energy that
+  goes into the load (C*V^2 on a rising output, none on a falling one; a power tool adds 1/2 C*V^2 per
+  toggle, the same per cycle), shared evenly among the outputs that switch in the same event (a power
+  tool adds every output's internal energy), in pJ; the mean over every (side state, input edge) that
+  gives that output edge. (The kit's Liberty takes 1/2 C*V^2 off both edges instead.)
 - Capacitance: the charge an input takes over its edge / VDD, the mean over states, points and loads.
 - Leakage: DC operating point per input state (gmin 1e-15), V x I of the supply.
 - max_transition equals the spec; max_capacitance equals the largest load index and at least the spec's
