@@ -5,14 +5,14 @@
 #   restore  types painted back in the same box (an erased contact takes its pads with it)
 #   why      what the edit breaks
 dict set damage contact_pc {
-    type polycont box {1.83 0.845 2.00 1.015} restore {poly locali}
+    type polycont box {1.805 0.845 1.975 1.015} restore {poly locali}
     why "the only poly contact of gate g4 (CIN of the carry mirror) removed: the gate floats"
 }
 dict set damage contact_mcon {
-    type viali box {1.41 0.855 1.58 1.025} restore {locali metal1}
-    why "the only mcon between CN's li1 and its met1 track removed: the inverter and g10 gates lose CN"
+    type viali box {0.425 1.305 0.595 1.475} restore {locali metal1}
+    why "the only mcon between CN's li1 at the COUT inverter gate (g1) and CN's met1 removed: the inverter loses CN"
 }
 dict set damage cut_cn {
-    type locali box {1.59 1.185 1.66 1.355} restore {}
-    why "CN's li1 connector cut between its N and P halves"
+    type locali box {0.425 1.245 0.595 1.305} restore {}
+    why "CN's li1 cut between the g1 gate contact and its mcon: the COUT inverter gate is split from CN"
 }
