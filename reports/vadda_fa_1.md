@@ -5,35 +5,35 @@ Measured by scripts/figures on one bench (scripts/sim/bench.tcl), the two cells 
 | figure | vadda_fa_1 | sky130_fd_sc_hd__fa_1 | vadda_fa_1 / sky130_fd_sc_hd__fa_1 |
 |---|---|---|---|
 | area (sites of 0.46 um) | 16.00 | 16.00 | 1.000 |
-| worst delay, 5 fF (ps) | 579.9 | 619.0 | 0.937 |
-| worst delay, 20 fF (ps) | 686.3 | 724.8 | 0.947 |
-| delay A->COUT, 5 fF (ps) | 413.0 | 478.8 | 0.863 |
-| delay A->SUM, 5 fF (ps) | 558.2 | 619.0 | 0.902 |
-| delay B->COUT, 5 fF (ps) | 429.9 | 450.8 | 0.954 |
-| delay B->SUM, 5 fF (ps) | 579.9 | 589.8 | 0.983 |
-| delay CIN->COUT, 5 fF (ps) | 385.3 | 421.0 | 0.915 |
-| delay CIN->SUM, 5 fF (ps) | 522.8 | 561.5 | 0.931 |
-| delay A->COUT, 20 fF (ps) | 504.7 | 576.9 | 0.875 |
-| delay A->SUM, 20 fF (ps) | 664.9 | 724.8 | 0.917 |
-| delay B->COUT, 20 fF (ps) | 521.6 | 548.9 | 0.950 |
-| delay B->SUM, 20 fF (ps) | 686.3 | 695.8 | 0.986 |
-| delay CIN->COUT, 20 fF (ps) | 477.5 | 518.8 | 0.920 |
-| delay CIN->SUM, 20 fF (ps) | 630.9 | 666.1 | 0.947 |
-| output transition COUT, 5 fF (ps) | 85.2 | 91.8 | 0.928 |
-| output transition SUM, 5 fF (ps) | 93.0 | 97.9 | 0.950 |
-| output transition COUT, 20 fF (ps) | 230.2 | 230.8 | 0.997 |
-| output transition SUM, 20 fF (ps) | 232.0 | 232.4 | 0.998 |
-| energy per output transition, 5 fF (fJ) | 21.80 | 21.74 | 1.003 |
+| worst delay, 5 fF (ps) | 560.8 | 619.0 | 0.906 |
+| worst delay, 20 fF (ps) | 667.2 | 724.8 | 0.920 |
+| delay A->COUT, 5 fF (ps) | 414.2 | 478.8 | 0.865 |
+| delay A->SUM, 5 fF (ps) | 556.0 | 619.0 | 0.898 |
+| delay B->COUT, 5 fF (ps) | 415.0 | 450.8 | 0.921 |
+| delay B->SUM, 5 fF (ps) | 560.8 | 589.8 | 0.951 |
+| delay CIN->COUT, 5 fF (ps) | 371.6 | 421.0 | 0.883 |
+| delay CIN->SUM, 5 fF (ps) | 505.0 | 561.5 | 0.899 |
+| delay A->COUT, 20 fF (ps) | 505.8 | 576.9 | 0.877 |
+| delay A->SUM, 20 fF (ps) | 662.6 | 724.8 | 0.914 |
+| delay B->COUT, 20 fF (ps) | 506.6 | 548.9 | 0.923 |
+| delay B->SUM, 20 fF (ps) | 667.2 | 695.8 | 0.959 |
+| delay CIN->COUT, 20 fF (ps) | 463.2 | 518.8 | 0.893 |
+| delay CIN->SUM, 20 fF (ps) | 613.0 | 666.1 | 0.920 |
+| output transition COUT, 5 fF (ps) | 85.0 | 91.8 | 0.925 |
+| output transition SUM, 5 fF (ps) | 89.0 | 97.9 | 0.909 |
+| output transition COUT, 20 fF (ps) | 230.5 | 230.8 | 0.999 |
+| output transition SUM, 20 fF (ps) | 230.9 | 232.4 | 0.994 |
+| energy per output transition, 5 fF (fJ) | 21.45 | 21.74 | 0.987 |
 | leakage, average of 8 states (pW) | 36.40 | 37.00 | 0.984 |
-| input capacitance A (fF) | 6.433 | 7.359 | 0.874 |
-| input capacitance B (fF) | 7.131 | 6.387 | 1.117 |
-| input capacitance CIN (fF) | 5.173 | 4.882 | 1.060 |
+| input capacitance A (fF) | 6.385 | 7.359 | 0.868 |
+| input capacitance B (fF) | 6.593 | 6.387 | 1.032 |
+| input capacitance CIN (fF) | 5.046 | 4.882 | 1.034 |
 
 Goals:
 
 - area: goal <= 15 sites, measured 16.00 sites: missed (listed in FIGURES-PENDING.md)
-- worst delay, 5 fF: goal <= sky130_fd_sc_hd__fa_1 (619.0 ps), measured 579.9 ps (0.937x): met
-- worst delay, 20 fF: goal <= sky130_fd_sc_hd__fa_1 (724.8 ps), measured 686.3 ps (0.947x): met
+- worst delay, 5 fF: goal <= sky130_fd_sc_hd__fa_1 (619.0 ps), measured 560.8 ps (0.906x): met
+- worst delay, 20 fF: goal <= sky130_fd_sc_hd__fa_1 (724.8 ps), measured 667.2 ps (0.920x): met
 
 Conditions:
 
