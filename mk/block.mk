@@ -1,6 +1,7 @@
 # The 4x4 carry-save array multiplier block (block/): netlist variants, OpenROAD-flow-scripts, sign-off.
 #   make block          both variants in $(BUILD)/block/<variant>/ (flow/, signoff/), the report
-#                       $(BUILD)/block/block_4x4.md, and every gate (block/scripts/check_block.tcl)
+#                       $(BUILD)/block/block_4x4.md, and every gate (block/scripts/check_block.tcl); the kit
+#                       variant is timed a second time with its fa_1 re-characterized (needs kitref-liberty)
 #   make block-report   copy the regenerated report to reports/block_4x4.md (to be committed)
 # The variants run one after the other, the flow on 2 cores (block/config.mk NUM_CORES).
 FLOW_HOME   ?= /opt/orfs/flow
@@ -11,6 +12,10 @@ BLOCK_VARIANTS := $(shell echo 'source $(BLOCK_SRC)/variants.tcl; puts [dict key
 BLOCK_FLOW_INPUTS := $(BLOCK_SRC)/config.mk $(BLOCK_SRC)/scripts/freeze.tcl $(BLOCK_SRC)/scripts/unfreeze.tcl
 BLOCK_SIGNOFF_INPUTS := $(filter-out %/write_report.tcl %/check_block.tcl,$(wildcard $(BLOCK_SRC)/scripts/*)) \
 	$(BLOCK_SRC)/sim/tb_mul4x4.v $(BLOCK_SPEC)
+# the kit variant is also timed with the kit's fa_1 re-characterized by Vadda's characterizer
+# (mk/char.mk, target kitref-liberty), whose Liberty it compares with the kit's (scripts/figures/kit_liberty.tcl)
+BLOCK_KITREF_INPUTS := $(CORNERS:%=$(BUILD)/kitref/lib/kitref__%.lib) $(ROOT)/scripts/figures/kit_liberty.tcl \
+	$(ROOT)/cells/vadda_fa_1/function.tcl
 # the Vadda cell's views (INTERFACES.md) that the vadda variant reads
 BLOCK_VADDA_VIEWS := $(LIBREF)/lef/vadda_fa_1.lef $(LIBREF)/gds/vadda_fa_1.gds $(LIBREF)/verilog/vadda_fa_1.v \
 	$(CORNERS:%=$(LIBREF)/lib/vadda__%.lib) $(ROOT)/cells/vadda_fa_1/vadda_fa_1.spice
@@ -65,3 +70,4 @@ $(foreach v,$(BLOCK_VARIANTS),$(eval $(call BLOCK_VARIANT_RULES,$(v))))
 # the Vadda variant needs the cell's views, and runs after the kit variant (2 cores at a time)
 $(BLOCK_OUT)/vadda/flow.done: $(BLOCK_VADDA_VIEWS) | $(BLOCK_OUT)/kit/signoff.done
 $(BLOCK_OUT)/vadda/signoff.done: $(BLOCK_VADDA_VIEWS)
+$(BLOCK_OUT)/kit/signoff.done: $(BLOCK_KITREF_INPUTS)

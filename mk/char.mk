@@ -5,6 +5,11 @@
 #   make verilog        $(LIBREF)/verilog/<cell>.v (cells/<cell>/<cell>.v + specify from the typical Liberty)
 #                       and $(LIBREF)/verilog/<library>.v (all cells)
 #   make update-views   also copies the Liberty files to views/lib/ (to be committed)
+#   make kitref-liberty $(BUILD)/kitref/lib/kitref__<corner>.lib for every corner of $(CORNERS): the kit's
+#                       cell $(KITREF_CHAR_CELL) characterized by the same script, from its extraction by
+#                       the same script ($(BUILD)/kitref/, mk/views.mk), with the pins and functions of
+#                       cells/$(KITREF_CHAR_LIKE)/function.tcl and the area of the kit's .mag; it keeps its kit
+#                       name (the block STA reads it after the kit Liberty, mk/block.mk)
 # CHAR_SPICEDIR / CHAR_MAGDIR point the characterizer at other netlists / layouts (a stand-in cell).
 CHAR_LIBNAME  := $(shell tclsh $(ROOT)/scripts/spec.tcl library name)
 CHAR_TYPICAL  := $(shell tclsh $(ROOT)/scripts/spec.tcl typical)
@@ -16,13 +21,29 @@ CHAR_INPUTS   := $(ROOT)/spec/signoff.tcl $(wildcard $(ROOT)/scripts/char/*.tcl)
 	$(if $(CHAR_MAGDIR),$(CELLS:%=$(CHAR_MAGDIR)/%.mag),$(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).mag))
 CHAR_VERILOG  := $(CELLS:%=$(LIBREF)/verilog/%.v) $(LIBREF)/verilog/$(CHAR_LIBNAME).v
 
-BUILD_TARGETS += liberty verilog
-.PHONY: liberty verilog update-views
+# the kit cell characterized beside the Vadda cell of the same function
+KITREF_CHAR_CELL := sky130_fd_sc_hd__fa_1
+KITREF_CHAR_LIKE := vadda_fa_1
+KITREF_CHAR_MAG  := $(KIT)/libs.ref/sky130_fd_sc_hd/mag
+KITREF_LIBS      := $(CORNERS:%=$(BUILD)/kitref/lib/kitref__%.lib)
+
+BUILD_TARGETS += liberty verilog kitref-liberty
+.PHONY: liberty verilog update-views kitref-liberty
 
 liberty: $(CHAR_LIBS)
 
 $(LIBREF)/lib/$(CHAR_LIBNAME)__%.lib: $(CHAR_INPUTS) | $(DEPS_STAMP)
 	tclsh $(ROOT)/scripts/char/characterize.tcl $* -cells "$(CELLS)" -spicedir $(CHAR_SPICEDIR)$(if $(CHAR_MAGDIR), -magdir $(CHAR_MAGDIR))
+
+kitref-liberty: $(KITREF_LIBS)
+
+# run folder apart from the Vadda corners' ($(WORK)/char/<corner>), so both can run side by side
+$(BUILD)/kitref/lib/kitref__%.lib: $(ROOT)/spec/signoff.tcl $(wildcard $(ROOT)/scripts/char/*.tcl) \
+		$(BUILD)/kitref/$(KITREF_CHAR_CELL).pex.spice $(ROOT)/cells/$(KITREF_CHAR_LIKE)/function.tcl \
+		$(KITREF_CHAR_MAG)/$(KITREF_CHAR_CELL).mag | $(DEPS_STAMP)
+	tclsh $(ROOT)/scripts/char/characterize.tcl $* -cells $(KITREF_CHAR_CELL) -spicedir $(BUILD)/kitref \
+		-magdir $(KITREF_CHAR_MAG) -function_from "$(KITREF_CHAR_CELL) $(KITREF_CHAR_LIKE)" \
+		-library kitref__$* -out $@ -run $(WORK)/char/kitref/$*
 
 verilog: $(CHAR_VERILOG)
 

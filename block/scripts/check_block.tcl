@@ -2,8 +2,8 @@
 # Gates of the 4x4 block, printed as `ok - ...` / `not ok - ...`; exit 1 if any failed.
 #   tclsh check_block.tcl all VARIANT               every gate on $BUILD/block/VARIANT
 #   tclsh check_block.tcl <gate> VARIANT FILE...     one gate on the given files (damaged copies in tests)
-# Gates: route, magic_drc, klayout_drc, lvs, transistors, census, sim, sdc, sta, flow_liberty,
-#        no_retyped_values, fresh, home.
+# Gates: route, magic_drc, klayout_drc, lvs, transistors, census, sim, sdc, sta, sta_kitref, liberty_fa,
+#        flow_liberty, no_retyped_values, fresh, home.
 # Sign-off values come from the spec (env SPEC, default spec/signoff.tcl); the block's own
 # figures (376 transistors, 256 pairs, 16/4/8 cells) come from the request and the netlist.
 set here [file dirname [file normalize [info script]]]
@@ -14,6 +14,7 @@ if {![info exists env(PDK)]} { set env(PDK) sky130A }
 set spec_file [expr {[info exists env(SPEC)] ? $env(SPEC) : "$root/spec/signoff.tcl"}]
 source $spec_file
 source $root/block/variants.tcl
+source $root/scripts/char/libparse.tcl
 set top mul4x4_csa
 set failures 0
 
@@ -117,26 +118,128 @@ proc sdc {variant file} {
 }
 
 # The STA result was made with the spec's RC rules, derates and corner Liberty, on the spec's SDC.
-proc sta {variant corner file sdc_file} {
+proc sta {variant corner file sdc_file {label ""}} {
+    set name [expr {$label eq "" ? $variant : $label}]
     set d [results $file]
     set rc [dict get $::spec corners $corner rc]
     set rules [file join $::env(PDK_ROOT) $::env(PDK) [format [dict get $::spec rc_rules] $rc]]
-    ok [expr {[value $d corner] eq $corner}] "$variant $corner: STA result of corner '[value $d corner]'"
-    ok [expr {[value $d rc_rules] eq $rules}] "$variant $corner: parasitics with [file tail [value $d rc_rules]] (spec: $rc)"
+    ok [expr {[value $d corner] eq $corner}] "$name $corner: STA result of corner '[value $d corner]'"
+    ok [expr {[value $d rc_rules] eq $rules}] "$name $corner: parasitics with [file tail [value $d rc_rules]] (spec: $rc)"
     set derate [lindex [dict get [dict merge {derate {{}}} $d] derate] 0 0]
     set want [dict get $::spec derate $corner]
     set same [expr {[dict size $derate] == [dict size $want]}]
     dict for {k v} $want { if {![dict exists $derate $k] || ![numeq [dict get $derate $k] $v]} { set same 0 } }
-    ok $same "$variant $corner: cell-delay derate '$derate' = spec '$want'"
+    ok $same "$name $corner: cell-delay derate '$derate' = spec '$want'"
     set libs [lindex [dict get [dict merge {liberty {{}}} $d] liberty] 0 0]
     set good [expr {[llength $libs] > 0}]
     foreach lib $libs { if {![string match *_$corner.lib [file tail $lib]]} { set good 0 } }
     set fa [dict get $::variants $variant fa_cell]
     if {![string match sky130_fd_sc_hd__* $fa] && [lsearch -glob $libs */vadda__$corner.lib] < 0} { set good 0 }
-    ok $good "$variant $corner: Liberty at the corner: [lmap l $libs {file tail $l}]"
-    ok [expr {[value $d sdc] eq $sdc_file}] "$variant $corner: STA read the block SDC [file tail [value $d sdc]]"
+    ok $good "$name $corner: Liberty at the corner: [lmap l $libs {file tail $l}]"
+    ok [expr {[value $d sdc] eq $sdc_file}] "$name $corner: STA read the block SDC [file tail [value $d sdc]]"
     set delay [value $d worst_delay_ns]
-    ok [expr {[string is double -strict $delay] && $delay > 0}] "$variant $corner: worst delay '$delay' ns"
+    ok [expr {[string is double -strict $delay] && $delay > 0}] "$name $corner: worst delay '$delay' ns"
+}
+
+# The kit variant timed again with its full adder re-characterized by Vadda's characterizer: the same
+# STA gates, the kit Liberty read first and $BUILD/kitref/lib/kitref__<corner>.lib last (OpenROAD times
+# a cell defined twice with the last file's tables), the table entries OpenSTA interpolated for the full
+# adder all found in that file's full adder (to the digits printed), every other logic cell linked to the kit library.
+proc sta_kitref {variant corner file sdc_file} {
+    set fa [dict get $::variants $variant fa_cell]
+    if {![string match sky130_fd_sc_hd__* $fa]} { ok 0 "$variant $corner: re-characterized column is for a kit full adder, not $fa"; return }
+    set d [results $file]
+    ok [expr {[dict size $d] > 0}] "$variant $corner, $fa re-characterized: STA result [file tail $file] exists"
+    sta $variant $corner $file $sdc_file "$variant, $fa re-characterized,"
+    set kitlib [file join $::env(PDK_ROOT) $::env(PDK) libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
+    set kitref [file join $::env(BUILD) kitref lib kitref__$corner.lib]
+    set libs [lindex [dict get [dict merge {liberty {{}}} $d] liberty] 0 0]
+    ok [expr {$libs eq [list $kitlib $kitref]}] \
+        "$variant $corner: Liberty read in order: kit, then the re-characterized full adder ([lmap l $libs {file tail $l}])"
+    # the full adder's tables in the kitref Liberty
+    set table_values {}
+    if {[file exists $kitref]} {
+        foreach rec [libparse::records [libparse::parse_file $kitref]] {
+            lassign $rec path kind name values
+            if {$kind eq "complex" && $name eq "values" && [string match "*/cell($fa)#*/timing()#*" $path]} {
+                lappend table_values {*}$values
+            }
+        }
+    }
+    set used {}
+    foreach t [dict get [dict merge {dcalc_tables {}} $d] dcalc_tables] {
+        if {[lindex $t 0] eq $fa} { set used $t }
+    }
+    set printed [lrange $used 4 end]
+    # report_dcalc printed the entries rounded to dcalc_digits decimals
+    set digits [value $d dcalc_digits]
+    set half [expr {[string is integer -strict $digits] ? 0.5 * 10.0 ** -$digits + 1e-12 : -1}]
+    set foreign {}
+    foreach x $printed {
+        set found 0
+        foreach v $table_values { if {abs($v - $x) <= $half} { set found 1; break } }
+        if {!$found} { lappend foreign $x }
+    }
+    ok [expr {[llength $printed] >= 4 && [llength $table_values] && $foreign eq ""}] \
+        "$variant $corner: OpenSTA timed $fa ([lindex $used 1] [lindex $used 2]->[lindex $used 3]) with the tables of\
+ [file tail $kitref]: [expr {[llength $printed] - [llength $foreign]}] of [llength $printed] interpolated entries are its\
+ (not its: $foreign)"
+    set files [dict create]
+    foreach lf [dict get [dict merge {library_file {}} $d] library_file] { dict set files [lindex $lf 0] [lindex $lf 1] }
+    set bound [dict create]
+    foreach cl [dict get [dict merge {cell_library {}} $d] cell_library] {
+        lassign $cl cell lib n
+        dict lappend bound $cell [list $lib $n]
+    }
+    set others {}
+    foreach {cell n} [expected_cells $variant] {
+        if {$cell eq $fa} continue
+        set b [expr {[dict exists $bound $cell] ? [dict get $bound $cell] : {}}]
+        if {$b ne [list [list sky130_fd_sc_hd__$corner $n]]} { lappend others "$cell {$b}" }
+    }
+    set kit_file [expr {[dict exists $files sky130_fd_sc_hd__$corner] ? [dict get $files sky130_fd_sc_hd__$corner] : ""}]
+    ok [expr {$others eq "" && $kit_file eq $kitlib}] \
+        "$variant $corner: every other logic cell linked to the kit library sky130_fd_sc_hd__$corner ($others)"
+}
+
+# The kit full adder's figures in the kit Liberty and in the re-characterized one at the spec's bench
+# point: every arc (inputs x outputs of the Vadda cell it is measured beside), transition and input
+# capacitance present and positive in both, read from the two expected files.
+proc liberty_fa {variant corner file} {
+    set fa [dict get $::variants $variant fa_cell]
+    set d [results $file]
+    set pins {}
+    foreach f [lsort [glob -nocomplain $::root/cells/*/function.tcl]] {
+        set i [interp create]; $i eval [list source $f]; set cell [$i eval {set cell}]; interp delete $i
+        if {[dict exists $cell kit_peer] && [dict get $cell kit_peer] eq $fa} {
+            set pins [list [dict get $cell inputs] [dict get $cell outputs]]; break
+        }
+    }
+    lassign $pins inputs outputs
+    set point [lindex [dict get [dict merge {point {{}}} $d] point] 0]
+    set want [list [dict get $::spec bench input_slew] [lindex [dict get $::spec bench loads] 0]]
+    ok [expr {[llength $point] == 2 && [numeq [lindex $point 0] [lindex $want 0]] && [numeq [lindex $point 1] [lindex $want 1]]}] \
+        "$variant $corner: $fa Liberty figures at the bench point '$point' (spec: slew ns, load pF $want)"
+    set libs [dict create]
+    foreach l [dict get [dict merge {library {}} $d] library] { dict set libs [lindex $l 0] [lindex $l 1] }
+    set kitlib [file join $::env(PDK_ROOT) $::env(PDK) libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
+    set kitref [file join $::env(BUILD) kitref lib kitref__$corner.lib]
+    ok [expr {$libs eq [list kit $kitlib kitref $kitref]}] "$variant $corner: $fa figures from the kit and the kitref Liberty ($libs)"
+    set need {}
+    foreach in $inputs { foreach o $outputs { lappend need [list delay $in $o] } }
+    foreach o $outputs { lappend need [list trans $o] }
+    foreach in $inputs { lappend need [list cin $in] }
+    set missing {}
+    foreach key $need {
+        set row {}
+        foreach entry [expr {[dict exists $d [lindex $key 0]] ? [dict get $d [lindex $key 0]] : {}}] {
+            if {[lrange $entry 0 [expr {[llength $key] - 2}]] eq [lrange $key 1 end]} { set row [lrange $entry [llength $key]-1 end] }
+        }
+        if {[llength $row] != 2 || ![string is double -strict [lindex $row 0]] || ![string is double -strict [lindex $row 1]]
+            || [lindex $row 0] <= 0 || [lindex $row 1] <= 0} { lappend missing $key }
+    }
+    ok [expr {[llength $inputs] && $missing eq ""}] \
+        "$variant $corner: $fa kit vs re-characterized Liberty: [llength $need] figures present and positive (missing: $missing)"
 }
 
 # The flow timed with the spec's typical corner (kit Liberty, and Vadda Liberty for the Vadda cell).
@@ -201,6 +304,14 @@ proc all {variant} {
     if {![file exists $base/6_final.gds]} { ok 0 "$variant: routed block $base/6_final.gds exists"; return }
     set outs [lmap n {route magic_drc klayout_drc lvs transistors cells sim_structural sim_routed} {set _ $so/$n.txt}]
     foreach corner [dict get $::spec characterized] { lappend outs $so/sta_$corner.txt }
+    set kitfa [string match sky130_fd_sc_hd__* [dict get $::variants $variant fa_cell]]
+    if {$kitfa} {
+        foreach corner [dict get $::spec characterized] {
+            set kitref_outs [list $so/sta_kitref_$corner.txt $so/liberty_fa_$corner.txt]
+            lappend outs {*}$kitref_outs
+            fresh "$variant $corner (kitref)" [file join $::env(BUILD) kitref lib kitref__$corner.lib] {*}$kitref_outs
+        }
+    }
     fresh $variant $base/6_final.gds {*}$outs
     home $variant $run/home
     route $variant $so/route.txt
@@ -214,12 +325,18 @@ proc all {variant} {
     sdc $variant $run/$::top.sdc
     sdc $variant $base/6_final.sdc
     foreach corner [dict get $::spec characterized] { sta $variant $corner $so/sta_$corner.txt $run/$::top.sdc }
+    if {$kitfa} {
+        foreach corner [dict get $::spec characterized] {
+            sta_kitref $variant $corner $so/sta_kitref_$corner.txt $run/$::top.sdc
+            liberty_fa $variant $corner $so/liberty_fa_$corner.txt
+        }
+    }
     flow_liberty $variant $logs/2_1_floorplan.log
     no_retyped_values $variant $::root/block/config.mk {*}[glob $::root/block/scripts/*.tcl]
 }
 
 set cmd [lindex $argv 0]
-if {$cmd ni {all route magic_drc klayout_drc lvs transistors census sim sdc sta flow_liberty no_retyped_values fresh home}} {
+if {$cmd ni {all route magic_drc klayout_drc lvs transistors census sim sdc sta sta_kitref liberty_fa flow_liberty no_retyped_values fresh home}} {
     puts stderr "usage: tclsh check_block.tcl all VARIANT | <gate> VARIANT FILE..."
     exit 2
 }

@@ -9,6 +9,8 @@
 #   tclsh signoff.tcl transistors LAYOUT_SPICE OUT
 #   tclsh signoff.tcl sim NETLIST_V VARIANT WORKDIR OUT
 #   tclsh signoff.tcl sta ODB SDC VARIANT CORNER WORKDIR OUT
+#   tclsh signoff.tcl sta_kitref ODB SDC VARIANT CORNER WORKDIR OUT    (a variant with the kit's full adder)
+#   tclsh signoff.tcl liberty_fa VARIANT CORNER WORKDIR OUT             (a variant with the kit's full adder)
 # Each OUT is a text file of `key value` lines that tests/checks/70_block.sh and the report read.
 # Environment (exported by the top Makefile): ROOT, BUILD, LIBREF, PDK_ROOT, PDK, PYTHON_EXE.
 set here [file dirname [file normalize [info script]]]
@@ -126,14 +128,76 @@ proc liberty {variant corner} {
     return $libs
 }
 
-proc sta {odb sdc variant corner work out} {
+# The kit's full adder re-characterized by Vadda's characterizer (mk/char.mk, target kitref-liberty):
+# the kit cell's extraction by the views' script, simulated and tabled as the Vadda cells are.
+proc kitref_lib {corner} { file join $::env(BUILD) kitref lib kitref__$corner.lib }
+proc kit_fa {variant} {
+    set fa [fa_cell $variant]
+    if {[llength [vadda_cells $variant]]} { error "variant $variant: its full adder $fa is not the kit's" }
+    return $fa
+}
+# the kit Liberty, then the re-characterized full adder: this OpenROAD times a cell defined twice with
+# the tables of the LAST file read (it links it to the first); the STA result records the tables that
+# timed each cell, and check_block.tcl's sta_kitref gate checks they are the kitref Liberty's
+proc kitref_liberty {variant corner} {
+    kit_fa $variant
+    list {*}[liberty $variant $corner] [kitref_lib $corner]
+}
+
+proc sta {odb sdc variant corner work out {libs {}} {tag sta}} {
     file mkdir $work
     set ::env(ODB) $odb; set ::env(SDC) $sdc; set ::env(SPEC) $::spec_file; set ::env(CORNER) $corner
-    set ::env(LIBERTY) [liberty $variant $corner]
-    set ::env(SPEF_OUT) $work/sta_$corner.spef
-    set ::env(REPORT_OUT) $work/sta_$corner.rpt
+    set ::env(LIBERTY) [expr {[llength $libs] ? $libs : [liberty $variant $corner]}]
+    set ::env(SPEF_OUT) $work/${tag}_$corner.spef
+    set ::env(REPORT_OUT) $work/${tag}_$corner.rpt
     set ::env(STA_OUT) $out
-    run $work/sta_$corner.log openroad -exit -no_init -threads 2 $::here/sta_corner.tcl
+    run $work/${tag}_$corner.log openroad -exit -no_init -threads 2 $::here/sta_corner.tcl
+}
+proc sta_kitref {odb sdc variant corner work out} {
+    sta $odb $sdc $variant $corner $work $out [kitref_liberty $variant $corner] sta_kitref
+}
+
+# The kit's full adder in its own Liberty and in the re-characterized one at the bench point of the
+# figures (spec bench: input slew, first load): OpenSTA's table look-up (scripts/figures/kit_liberty.tcl)
+# of every arc's delay (worst of rise and fall), every output's transition and every input's capacitance.
+# OUT: `point SLEW_NS LOAD_PF`, `library kit|kitref FILE`, then `delay IN OUT KIT KITREF` (ns),
+# `trans OUT KIT KITREF` (ns), `cin IN KIT KITREF` (pF).
+proc liberty_fa {variant corner work out} {
+    set fa [kit_fa $variant]
+    # the pins: those of the Vadda cell measured beside this kit cell (its function.tcl's kit_peer)
+    set pins {}
+    foreach f [lsort [glob -nocomplain $::root/cells/*/function.tcl]] {
+        set i [interp create]; $i eval [list source $f]; set cell [$i eval {set cell}]; interp delete $i
+        if {[dict exists $cell kit_peer] && [dict get $cell kit_peer] eq $fa} {
+            set pins [list [dict get $cell inputs] [dict get $cell outputs]]; break
+        }
+    }
+    if {![llength $pins]} { error "no cells/*/function.tcl names $fa as its kit_peer" }
+    lassign $pins inputs outputs
+    set slew [dict get $::spec bench input_slew]
+    set load [lindex [dict get $::spec bench loads] 0]
+    set libs [dict create kit [lindex [liberty $variant $corner] 0] kitref [kitref_lib $corner]]
+    set fig [dict create]
+    dict for {which lib} $libs {
+        if {![file exists $lib]} { error "Liberty missing: $lib" }
+        file mkdir $work/$which
+        set ::env(KL_LIB) $lib; set ::env(KL_CELL) $fa; set ::env(KL_INPUTS) $inputs; set ::env(KL_OUTPUTS) $outputs
+        set ::env(KL_SLEW) $slew; set ::env(KL_LOADS) [list $load]; set ::env(KL_DIR) $work/$which
+        set ::env(KL_OUT) $work/$which/liberty.tcl
+        file delete $::env(KL_OUT)
+        run $work/$which/sta.log sta -no_init -no_splash -exit $::root/scripts/figures/kit_liberty.tcl
+        set f [open $::env(KL_OUT)]; dict set fig $which [dict create {*}[read $f]]; close $f
+    }
+    set lines [list "point $slew $load"]
+    dict for {which lib} $libs { lappend lines "library $which $lib" }
+    foreach in $inputs {
+        foreach o $outputs {
+            lappend lines "delay $in $o [lmap w {kit kitref} {expr {[dict get $fig $w delay [list $in $o 0]] * 1e9}}]"
+        }
+    }
+    foreach o $outputs { lappend lines "trans $o [lmap w {kit kitref} {expr {[dict get $fig $w trans [list $o 0]] * 1e9}}]" }
+    foreach in $inputs { lappend lines "cin $in [lmap w {kit kitref} {expr {[dict get $fig $w cin $in] * 1e12}}]" }
+    write_result $out $lines
 }
 
 proc openroad_script {script log args} {
@@ -166,10 +230,18 @@ proc all {variant} {
     foreach corner [dict get $::spec characterized] {
         step "$variant: STA $corner";    sta $odb $run/$::top.sdc $variant $corner $so/sta $so/sta_$corner.txt
     }
+    if {[llength [vadda_cells $variant]] == 0} {
+        foreach corner [dict get $::spec characterized] {
+            step "$variant: STA $corner, [fa_cell $variant] re-characterized by Vadda's characterizer"
+            sta_kitref $odb $run/$::top.sdc $variant $corner $so/sta $so/sta_kitref_$corner.txt
+            step "$variant: [fa_cell $variant], kit Liberty vs re-characterized, $corner"
+            liberty_fa $variant $corner $so/liberty_fa/$corner $so/liberty_fa_$corner.txt
+        }
+    }
 }
 
 set cmd [lindex $argv 0]
-if {$cmd ni {all route magic_drc klayout_drc extract lvs transistors sim sta}} {
+if {$cmd ni {all route magic_drc klayout_drc extract lvs transistors sim sta sta_kitref liberty_fa}} {
     puts stderr "usage: tclsh signoff.tcl all VARIANT | <step> ARGS (see the header)"
     exit 2
 }

@@ -2,6 +2,10 @@
 #   ODB, SDC (written from the spec), SPEC (spec/signoff.tcl), CORNER (a spec corner name),
 #   LIBERTY (the Liberty files of that corner), PDK_ROOT, PDK, SPEF_OUT, STA_OUT, REPORT_OUT.
 # Parasitics: OpenRCX with the rules file the spec names for the corner's rc; derates from the spec.
+# The Liberty files are read in the order given. With a cell in two of them, this OpenROAD links the
+# instances to the FIRST file's cell but times them with the LAST file's tables: the re-characterized
+# kit fa_1 is read after the kit Liberty. The result names, per cell, the library the instances link to
+# and the table entries report_dcalc interpolated for one arc of one instance (which tables timed it).
 source $::env(SPEC)
 set corner $::env(CORNER)
 set rc [dict get $spec corners $corner rc]
@@ -35,5 +39,51 @@ puts $f "worst_path [get_full_name [get_property $worst startpoint]] [get_full_n
 foreach port [lsort -dictionary [lmap p [get_ports -filter "direction == output"] {get_full_name $p}]] {
     set path [find_timing_paths -to [get_ports $port] -path_delay max]
     puts $f "arrival_ns $port [format %.4f [arrival_at_end $path]] [get_full_name [get_property $path startpoint]]"
+}
+# the Liberty cell each instance links to: `cell_library CELL LIBRARY INSTANCES`, `library_file LIBRARY FILE`
+set bound [dict create]
+set files [dict create]
+foreach inst [get_cells *] {
+    set lc [get_property $inst liberty_cell]
+    if {$lc eq "" || $lc eq "NULL"} { set lname none } else {
+        set lib [get_property $lc library]
+        set lname [get_name $lib]
+        dict set files $lname [get_property $lib filename]
+    }
+    dict incr bound [list [get_property $inst ref_name] $lname]
+}
+foreach key [lsort -index 0 [dict keys $bound]] { puts $f "cell_library $key [dict get $bound $key]" }
+dict for {lname file} $files { puts $f "library_file $lname $file" }
+# the tables that timed each logic cell: for its first instance (by name), the delay and slew table
+# entries around the operating point of its first input to its first output, every edge
+# (`dcalc_tables CELL INSTANCE FROM TO VALUE...`, ns)
+set digits 6
+puts $f "dcalc_digits $digits"
+set first [dict create]
+foreach inst [lsort -command {apply {{a b} {string compare [get_full_name $a] [get_full_name $b]}}} [get_cells *]] {
+    set lc [get_property $inst liberty_cell]
+    if {$lc eq "" || $lc eq "NULL"} continue
+    set ref [get_property $inst ref_name]
+    if {![dict exists $first $ref]} { dict set first $ref $inst }
+}
+foreach ref [lsort [dict keys $first]] {
+    set inst [dict get $first $ref]
+    set name [get_full_name $inst]
+    set pins [dict create input {} output {}]
+    foreach pin [get_pins -of_objects $inst] {
+        set dir [get_property $pin direction]
+        if {[dict exists $pins $dir]} { dict lappend pins $dir [get_property $pin lib_pin_name] }
+    }
+    set from [lindex [lsort [dict get $pins input]] 0]
+    set to [lindex [lsort [dict get $pins output]] 0]
+    if {$from eq "" || $to eq ""} continue
+    sta::redirect_string_begin
+    report_dcalc -from $name/$from -to $name/$to -digits $digits
+    set text [sta::redirect_string_end]
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*[-+0-9.eE]+\s+\|\s+(.*)$} $line -> row]} { lappend values {*}$row }
+    }
+    puts $f "dcalc_tables $ref $name $from $to $values"
 }
 close $f

@@ -30,6 +30,14 @@ foreach v $variant_names {
     }
     foreach corner [list $typical $slow] { set r($v,$corner) [results $so/sta_$corner.txt] }
 }
+# the variant with the kit's full adder, timed again with it re-characterized by Vadda's characterizer
+set kit_variant [lmap v $variant_names {expr {[string match sky130_fd_sc_hd__* [dict get $variants $v fa_cell]] ? $v : [continue]}}]
+if {[llength $kit_variant] != 1} { error "expected one variant with the kit's full adder, found {$kit_variant}" }
+set other_variants [lsearch -all -inline -exact -not $variant_names $kit_variant]
+foreach corner [list $typical $slow] {
+    set r(kitref,$corner) [results $build/block/$kit_variant/signoff/sta_kitref_$corner.txt]
+    set r(libfa,$corner) [results $build/block/$kit_variant/signoff/liberty_fa_$corner.txt]
+}
 
 proc row {label script} {
     set cells {}
@@ -85,4 +93,85 @@ lappend lines "" "Worst delay is the latest arrival at an output (STA of the rou
     "spec's rules per corner, kit Liberty at the corner, Vadda Liberty for vadda_fa_1). Transistors are counted in the" \
     "hierarchical Magic extraction of the final GDS, over the logic-cell instances only: the kit's fill, tap and decap" \
     "cells are counted apart, by name. The delays are compared, not judged: the paper's 65 nm figures are no pass mark."
+# One characterizer for both full adders: columns kit Liberty, kit fa re-characterized, Vadda cells.
+set kfa [dict get $variants $kit_variant fa_cell]
+set cols [list $kit_variant kitref {*}$other_variants]
+set col_names [list "$kit_variant: $kfa, kit Liberty" "$kit_variant: $kfa, re-characterized by Vadda's characterizer"]
+foreach v $other_variants { lappend col_names "$v: [dict get $variants $v fa_cell], Vadda Liberty" }
+proc row3 {label script} {
+    set cells {}
+    foreach v $::cols { lappend cells [uplevel 1 [list apply [list v $script] $v]] }
+    return "| $label | [join $cells { | }] |"
+}
+lappend lines "" "## One characterizer for both full adders" ""
+lappend lines "The table above times each full adder with its own Liberty: the kit's for $kfa, Vadda's" \
+    "(scripts/char: ngspice on a Magic C-only extraction) for the Vadda cell, so it mixes cell design with" \
+    "characterization source. The middle column below times the same routed $kit_variant block (same parasitics, no" \
+    "new flow run) with $kfa re-characterized by Vadda's characterizer: the kit's .mag extracted by the script that" \
+    "extracts Vadda's cells, then simulated and tabled in the same way (\$BUILD/kitref/lib/kitref__<corner>.lib, read" \
+    "after the kit Liberty; OpenSTA times every $kfa with its tables, and2_1 and ha_1 with the kit's). The first two" \
+    "columns differ only in how $kfa is characterized, the last two only in the full-adder design." ""
+lappend lines "| | [join $col_names { | }] |" "|---[string repeat |--- [llength $cols]]|"
+foreach corner [list $typical $slow] {
+    set rc [dict get $spec corners $corner rc]
+    lappend lines [row3 "worst delay, $corner (RC $rc, [derate_text $corner])" {delay $v $::corner}]
+    lappend lines [row3 "P6 / P7 arrival, $corner" {set _ "[arrival $v $::corner p\[6\]] / [arrival $v $::corner p\[7\]] ns"}]
+    lappend lines [row3 "worst slack at [dict get $s clock_period] ns, $corner" {format "%.3f ns" [value $::r($v,$::corner) worst_slack_ns]}]
+}
+proc change {a b} { format "%+.1f %%" [expr {($a / $b - 1) * 100}] }
+foreach v $other_variants {
+    set parts {}
+    foreach corner [list $typical $slow] {
+        set d [value $r($v,$corner) worst_delay_ns]
+        lappend parts "[change $d [value $r(kitref,$corner) worst_delay_ns]] at $corner\
+ (against the kit Liberty: [change $d [value $r($kit_variant,$corner) worst_delay_ns]])"
+    }
+    lappend lines "" "Worst delay of the $v block against the $kit_variant block, both full adders characterized by Vadda's" \
+        "characterizer: [join $parts {; }]."
+    set parts {}
+    foreach corner [list $typical $slow] {
+        lassign [lmap c [list $kit_variant kitref $v] {value $r($c,$corner) worst_delay_ns}] k q d
+        lappend parts [format "%s %+.3f ns = %+.3f ns (characterization, first - middle column) %+.3f ns (cell design,\
+ middle - last)" $corner [expr {$k - $d}] [expr {$k - $q}] [expr {$q - $d}]]
+    }
+    lappend lines "Worst delay $kit_variant minus $v in the first table, split: [join $parts {; }]."
+}
+
+# the kit full adder's two Liberty files at the bench point
+set slew [lindex [dict get $r(libfa,$typical) point] 0 0]
+set load [lindex [dict get $r(libfa,$typical) point] 0 1]
+lappend lines "" "### $kfa: kit Liberty against the re-characterized one" ""
+lappend lines "OpenSTA's look-up in each Liberty (scripts/figures/kit_liberty.tcl) at the bench point of the figures," \
+    "[format %g [expr {$slew * 1000}]] ps input slew and [format %g [expr {$load * 1000}]] fF on each output: an arc's\
+ delay is the worst of rise and fall over its" "senses, a transition the worst over the arcs to that output." ""
+set hdr "| figure |"; set sep "|---|"
+foreach corner [list $typical $slow] {
+    append hdr " kit, $corner | re-characterized, $corner | ratio |"; append sep "---|---|---|"
+}
+lappend lines $hdr $sep
+proc libfa_rows {key label unit scale fmt} {
+    set out {}
+    foreach entry [dict get $::r(libfa,$::typical) $key] {
+        set pins [lrange $entry 0 end-2]
+        set cells {}
+        foreach corner [list $::typical $::slow] {
+            foreach e [dict get $::r(libfa,$corner) $key] {
+                if {[lrange $e 0 end-2] ne $pins} continue
+                lassign [lrange $e end-1 end] k q
+                lappend cells [format $fmt [expr {$k * $scale}]] [format $fmt [expr {$q * $scale}]] [format %.3f [expr {$q / $k}]]
+            }
+        }
+        lappend out "| $label [join $pins ->] ($unit) | [join $cells { | }] |"
+    }
+    return $out
+}
+lappend lines {*}[libfa_rows delay "delay" ps 1000 %.1f] {*}[libfa_rows trans "output transition" ps 1000 %.1f] \
+    {*}[libfa_rows cin "input capacitance" fF 1000 %.2f]
+proc worst_arc {corner col} { tcl::mathfunc::max {*}[lmap e [dict get $::r(libfa,$corner) delay] {lindex $e end-$col}] }
+set parts {}
+foreach corner [list $typical $slow] {
+    lappend parts "[change [worst_arc $corner 0] [worst_arc $corner 1]] at $corner"
+}
+lappend lines "" "Worst arc of the re-characterized $kfa against the kit Liberty's: [join $parts {, }]."
+
 set f [open $out w]; puts $f [join $lines \n]; close $f

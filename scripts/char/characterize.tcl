@@ -1,9 +1,13 @@
 #!/usr/bin/env tclsh
 # Characterizes the cells at one corner and writes $LIBREF/lib/vadda__<corner>.lib.
 #   tclsh scripts/char/characterize.tcl CORNER ?-cells "CELL ..."? ?-spicedir DIR? ?-magdir DIR?
-#                                              ?-out FILE? ?-run DIR?
+#                                              ?-out FILE? ?-run DIR? ?-library NAME?
+#                                              ?-function_from "CELL OTHER ..."?
 # CORNER: a name of `dict corners` in spec/signoff.tcl. Netlists: <spicedir>/<cell>.pex.spice
 # (default $LIBREF/spice); layouts for the area: <magdir>/<cell>.mag (default cells/<cell>/).
+# -library: the Liberty library name (default <spec library name>__<corner>).
+# -function_from: CELL takes its pins and functions from cells/OTHER/function.tcl, under its own
+# name (a kit cell characterized beside the Vadda cell of the same function).
 # The run folder (default $WORK/char/<corner>) gets a .spiceinit (one thread), one circuit per
 # cell, the control deck char.cir and ngspice's log; ONE ngspice session runs the whole corner.
 set here [file dirname [file normalize [info script]]]
@@ -20,7 +24,8 @@ set pdk_root [env_or PDK_ROOT /opt/pdk]
 
 source [file join $root spec signoff.tcl]
 if {[llength $argv] < 1 || [llength $argv] % 2 == 0} {
-    fail "usage: characterize.tcl CORNER ?-cells LIST? ?-spicedir DIR? ?-magdir DIR? ?-out FILE? ?-run DIR?"
+    fail "usage: characterize.tcl CORNER ?-cells LIST? ?-spicedir DIR? ?-magdir DIR? ?-out FILE? ?-run DIR?\
+ ?-library NAME? ?-function_from {CELL OTHER ...}?"
 }
 set cname [lindex $argv 0]
 if {![dict exists $spec corners $cname]} {
@@ -28,11 +33,13 @@ if {![dict exists $spec corners $cname]} {
 }
 set corner [dict get $spec corners $cname]
 set opts [dict create -cells {} -spicedir [file join $libref spice] -magdir {} \
-    -out [file join $libref lib [dict get $spec library name]__$cname.lib] -run [file join $work char $cname]]
+    -out [file join $libref lib [dict get $spec library name]__$cname.lib] -run [file join $work char $cname] \
+    -library [dict get $spec library name]__$cname -function_from {}]
 foreach {k v} [lrange $argv 1 end] {
     if {![dict exists $opts $k]} { fail "unknown option $k" }
     dict set opts $k $v
 }
+if {[llength [dict get $opts -function_from]] % 2} { fail "-function_from takes pairs CELL OTHER" }
 set cells [dict get $opts -cells]
 if {![llength $cells]} {
     set cells [lsort [lmap f [glob -nocomplain [file join $root cells * function.tcl]] {file tail [file dirname $f]}]]
@@ -66,8 +73,10 @@ set areas [dict create]
 set rails {}
 foreach c $cells {
     if {[catch {
-        set cell [cellfunc::load [file join $root cells $c function.tcl]]
-        if {[dict get $cell name] ne $c} { error "cells/$c/function.tcl names the cell [dict get $cell name]" }
+        set from [expr {[dict exists $opts -function_from $c] ? [dict get $opts -function_from $c] : $c}]
+        set cell [cellfunc::load [file join $root cells $from function.tcl]]
+        if {[dict get $cell name] ne $from} { error "cells/$from/function.tcl names the cell [dict get $cell name]" }
+        dict set cell name $c
         set magdir [dict get $opts -magdir]
         set mag [expr {$magdir eq "" ? [file join $root cells $c $c.mag] : [file join $magdir $c.mag]}]
         dict set areas $c [cell_area $mag $spec]
@@ -92,7 +101,7 @@ if {[catch {set data [results::parse_log $log]} perr]} {
     fail "$cname: $perr (ngspice status $status; see $log)"
 }
 
-set lines [liberty::header $spec $cname [dict get $spec library name]__$cname $rails]
+set lines [liberty::header $spec $cname [dict get $opts -library] $rails]
 foreach c $cells {
     if {[catch {set fig [results::reduce [dict get $descr $c] $data $spec $corner]} err]} {
         fail "$cname: $err"

@@ -81,6 +81,38 @@ for k in $CORNERS; do
     fails_as "$k: damaged: a table row dropped fails the comparison" same_lib "$lib" "$d/row.lib"
 done
 
+# the kit's fa_1 re-characterized by this characterizer (make kitref-liberty, option -function_from):
+# under its kit name in library kitref__<corner>, with the kit Liberty's area, pins and functions, read
+# by OpenSTA without a warning; damaged copies: area changed, SUM given COUT's function
+KITREF_CELL=sky130_fd_sc_hd__fa_1
+kitref_ok() {
+    local out
+    out=$(env KR_LIB="$1" KR_LIBNAME="kitref__$2" KR_CELL=$KITREF_CELL \
+        KR_KITLIB="${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$2.lib" \
+        sta -no_init -no_splash -exit "$CASES/kitref_lib.tcl" 2>&1) || { echo "$out"; return 1; }
+    echo "$out"
+    ! grep -qiE 'warning|error' <<<"$out"
+}
+for k in $CORNERS; do
+    lib=$BUILD/kitref/lib/kitref__$k.lib
+    d=$T/kitref_$k; mkdir -p "$d"
+    if [ ! -s "$lib" ]; then notok "$k: re-characterized kit Liberty $lib missing (make kitref-liberty)"; continue; fi
+    check "$k: kitref Liberty holds $KITREF_CELL with the kit's area, pins and functions" kitref_ok "$lib" "$k"
+    sed -E '0,/^( *area : )[0-9.]+/s//\1 21.0/' "$lib" >"$d/area.lib"
+    fails_as "$k: damaged: kitref Liberty with another area fails" kitref_ok "$d/area.lib" "$k"
+    awk '/pin \("SUM"\)/ { s = 1 } s && /function :/ { sub(/function : .*/, "function : \"(A\\&B) | (A\\&CIN) | (B\\&CIN)\";"); s = 0 } { print }' \
+        "$lib" >"$d/function.lib"
+    fails_as "$k: damaged: kitref Liberty with SUM = COUT's function fails" kitref_ok "$d/function.lib" "$k"
+done
+# -function_from takes pairs naming an existing cells/<cell>/function.tcl, else the characterizer stops
+for bad in "$KITREF_CELL" "$KITREF_CELL no_such_cell"; do
+    out=$(tclsh "$CHAR/characterize.tcl" "$(tclsh "$ROOT/scripts/spec.tcl" typical)" -cells $KITREF_CELL \
+        -function_from "$bad" -run "$T/function_from" -out "$T/function_from.lib" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -qE 'takes pairs|cell description missing' <<<"$out" && [ ! -e "$T/function_from.lib" ]; then
+        ok "-function_from {$bad} stops the characterizer (exit $rc: $out)"
+    else notok "-function_from {$bad}: exit $rc: $out"; fi
+done
+
 # an unknown corner stops the characterizer with a clear error
 out=$(tclsh "$CHAR/characterize.tcl" no_such_corner -run "$T/unknown" 2>&1); rc=$?
 if [ $rc -ne 0 ] && grep -q "unknown corner 'no_such_corner'" <<<"$out"; then

@@ -120,6 +120,28 @@ if [ -f "$F/6_final.gds" ]; then
     { cat spec/signoff.tcl; echo "dict set spec typical $slow"; } > "$W/spec_typical.tcl"
     caught "spec with another typical corner (flow Liberty)" env SPEC="$W/spec_typical.tcl" $CHECK flow_liberty $v "$L/2_1_floorplan.log"
 
+    # the kit fa_1 re-characterized (sta_kitref, liberty_fa): its STA missing; the Liberty files read in the
+    # other order (kitref first: OpenROAD then times fa_1 with the kit's tables), once as run and once with
+    # the recorded order rewritten so that only the interpolated tables give it away; a figure missing
+    # from the Liberty comparison, and the comparison made at another load
+    KITREF=$BUILD/kitref/lib/kitref__$typ.lib; KITLIB=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$typ.lib
+    caught "re-characterized STA result missing" $CHECK sta_kitref $v $typ "$W/no_such_sta_kitref.txt" "$R/mul4x4_csa.sdc"
+    env ODB="$F/6_final.odb" SDC="$R/mul4x4_csa.sdc" SPEC="$ROOT/spec/signoff.tcl" CORNER=$typ \
+        LIBERTY="$KITREF $KITLIB" SPEF_OUT="$W/sta_reversed.spef" REPORT_OUT="$W/sta_reversed.rpt" \
+        STA_OUT="$W/sta_kitref_reversed.txt" openroad -exit -no_init -threads 2 block/scripts/sta_corner.tcl \
+        > "$W/sta_reversed.log" 2>&1
+    caught "kitref Liberty read before the kit's (STA run)" $CHECK sta_kitref $v $typ "$W/sta_kitref_reversed.txt" "$R/mul4x4_csa.sdc"
+    sed "s|^liberty .*|liberty {$KITLIB $KITREF}|" "$W/sta_kitref_reversed.txt" > "$W/sta_kitref_kittables.txt"
+    out=$($CHECK sta_kitref $v $typ "$W/sta_kitref_kittables.txt" "$R/mul4x4_csa.sdc" 2>&1)
+    if grep -q '^not ok - .*timed sky130_fd_sc_hd__fa_1 .* with the tables of' <<<"$out"; then
+        ok "damaged: fa_1 timed with the kit's tables under the right read order is caught by the table check"
+    else bad "damaged: fa_1 timed with the kit's tables passed the table check: $(grep 'with the tables of' <<<"$out")"; fi
+    grep -v '^delay B SUM ' "$R/signoff/liberty_fa_$typ.txt" > "$W/liberty_fa_missing.txt"
+    caught "Liberty comparison without the B->SUM delay" $CHECK liberty_fa $v $typ "$W/liberty_fa_missing.txt"
+    other_load=$(tclsh scripts/spec.tcl bench loads | awk '{print $2}')
+    sed -E "s/^point ([^ ]+) .*/point \\1 $other_load/" "$R/signoff/liberty_fa_$typ.txt" > "$W/liberty_fa_load.txt"
+    caught "Liberty comparison at another bench load ($other_load pF)" $CHECK liberty_fa $v $typ "$W/liberty_fa_load.txt"
+
     # a sign-off value typed into the flow config
     { cat block/config.mk; echo "export CLOCK_PERIOD = $(tclsh scripts/spec.tcl sdc clock_period)"; } > "$W/config.mk"
     caught "clock period typed into the flow config" $CHECK no_retyped_values $v "$W/config.mk"
