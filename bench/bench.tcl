@@ -134,7 +134,8 @@ foreach o $outputs {
 
 # ---- instances: one cell per (output loaded, toggled input, side-input state) at each point ----
 proc side_states {pin} {
-    set others [lmap p $::inputs { expr {$p eq $pin ? [continue] : $p} }]
+    set others {}
+    foreach p $::inputs { if {$p ne $pin} { lappend others $p } }
     set n [llength $others]
     set states {}
     for {set m 0} {$m < (1 << $n)} {incr m} {
@@ -155,7 +156,9 @@ proc ramp {slew edge} {
 proc timeline {slew load} {
     set s [expr {$slew * $::t_unit}]
     set c [expr {$load * $::c_unit}]
-    set settle [expr {3.0e-9 + 3.0e4 * $c + 2.0 * $s}]
+    # settling after the ramp: 3 ns (a slow corner's internal nodes still move after 1 ns, which left
+    # a tenth of the energy out), plus time for the load and the input slew
+    set settle [expr {3.0e-9 + 6.0e4 * $c + 2.0 * $s}]
     set tr [ramp $s rise]; set tf [ramp $s fall]
     set r0 1.0e-10
     set r1 [expr {$r0 + $tr}]
@@ -208,8 +211,9 @@ proc tran_deck {title insts} {
                 append meas "meas tran m_${k}_${e}_${tag}f when v(o$k)=[g [expr {$thr(${lvl}_fall) * $vdd}]] fall=1 td=[g $t0]\n"
             }
             append meas "meas tran m_${k}_${e}_e integ i(Vdd$k) from=[g $t0] to=[g $tend]\n"
-            append meas "meas tran m_${k}_${e}_i0 find i(Vdd$k) at=[g $t0]\n"
-            append meas "meas tran m_${k}_${e}_i1 find i(Vdd$k) at=[g $tend]\n"
+            # the supply current averaged over the window's last tenth (a point sample would catch the
+            # trapezoidal rule's step-to-step ringing of source currents, a few tenths of a microampere)
+            append meas "meas tran m_${k}_${e}_it avg i(Vdd$k) from=[g [expr {$tend - 0.1 * ($tend - $t0)}]] to=[g $tend]\n"
             append meas "meas tran m_${k}_${e}_q integ i(Vin$k) from=[g $t0] to=[g $tend]\n"
         }
         set tstop [expr {max($tstop, $fend)}]
@@ -228,18 +232,23 @@ proc decode {res k e slew load} {
     global vdd thr derate
     set tl [timeline $slew $load]
     set t0 [dict get $tl ${e}0]; set tend [dict get $tl ${e}end]; set org [dict get $tl ${e}org]
-    foreach m {lb la e i0 i1 q} {
+    foreach m {lb la e it q} {
         if {![dict exists $res m_${k}_${e}_$m]} { error "bench: measurement m_${k}_${e}_$m missing" }
         set v($m) [dict get $res m_${k}_${e}_$m]
     }
     set before [expr {$v(lb) > $vdd / 2}]
     set after  [expr {$v(la) > $vdd / 2}]
     set out [dict create in [expr {$e eq "r" ? "rise" : "fall"}] out none]
-    # supply energy less the static current over the window, and the input's charge
-    dict set out energy [expr {-$vdd * ($v(e) - 0.5 * ($v(i0) + $v(i1)) * ($tend - $t0))}]
+    # supply energy over the window (leakage over it is some 1e-7 pJ, not subtracted), the input's charge
+    dict set out energy [expr {-$vdd * $v(e)}]
     dict set out cin [expr {abs($v(q)) / $vdd}]
-    if {abs($v(la) - ($after ? $vdd : 0.0)) > 0.05 * $vdd} { dict set out unsettled [g $v(la)] }
+    if {abs($v(la) - ($after ? $vdd : 0.0)) > 0.05 * $vdd} { dict set out unsettled "output at [g $v(la)] V" }
     if {$before == $after} { return $out }
+    # where the energy is used (the output switched), the supply current at the window's end must be near
+    # its static level: kept up for one more window it would add under 5 % (a quarter of the power limit)
+    if {abs($v(it)) * ($tend - $t0) > 0.05 * abs($v(e)) && abs($v(it)) > 1e-9} {
+        dict set out unsettled "supply current still [g $v(it)] A"
+    }
     set d [expr {$after ? "r" : "f"}]
     set edge [expr {$after ? "rise" : "fall"}]
     foreach m {c l h} {
@@ -446,10 +455,12 @@ say "bench $cellname corner $corner liberty [file normalize $opt(-lib)]"
 say "netlist $netpath"
 say "thresholds: delay in [expr {$thr(in_rise)*100}]/[expr {$thr(in_fall)*100}] % out [expr {$thr(out_rise)*100}]/[expr {$thr(out_fall)*100}] %, slew [expr {$thr(lo_rise)*100}]-[expr {$thr(hi_rise)*100}] %, slew_derate_from_library $derate"
 say "points (index_1 slew, index_2 load), 1-based: [join [lmap p $points {string cat ( [join $p ,] )}] {, }]"
+# (energy and charge are read from the timing instances only, so the max-load ones are not held to it)
 foreach kk [lsort -dictionary [array names meas]] {
     lassign [split $kk ,] kk e
+    if {![info exists inst($kk)]} continue
     set d $meas($kk,$e)
-    if {[dict exists $d unsettled]} { fact 0 settle "instance $kk edge $e" "output ended at [dict get $d unsettled] V" }
+    if {[dict exists $d unsettled]} { fact 0 settle "instance $kk edge $e" "not settled at the window's end: [dict get $d unsettled]" }
 }
 # The same (output, input, side state) must behave alike at every point.
 foreach kk [lsort -integer [array names inst]] {
@@ -471,9 +482,11 @@ foreach o $outputs {
             if {$pt eq [lindex $pts 0] && $o2 eq $o && $pin2 eq $pin && $beh($kk) ne "none"} { lappend sim $beh($kk) }
         }
         set sim [lsort -unique $sim]
-        set libs [lsort [lmap tg [liberty::groups $pin_o timing] {
-            expr {[liberty::attr $tg related_pin] eq $pin ? [liberty::attr $tg timing_sense] : [continue]}
-        }]]
+        set libs {}
+        foreach tg [liberty::groups $pin_o timing] {
+            if {[liberty::attr $tg related_pin] eq $pin} { lappend libs [liberty::attr $tg timing_sense] }
+        }
+        set libs [lsort $libs]
         set good [expr {
             ($sim eq "positive" && $libs eq "positive_unate") ||
             ($sim eq "negative" && $libs eq "negative_unate") ||

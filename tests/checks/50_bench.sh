@@ -4,7 +4,8 @@
 # worst arc re-simulates within the spec's resim tolerance of the committed Liberty, a copy 6 % off
 # fails it and one 4 % off passes.
 # BENCH_CELLS, BENCH_LIB, BENCH_NETLIST, BENCH_REF override the cell list and files (to try the bench on
-# another cell); the defaults are the build tree's.
+# another cell); the defaults are the build tree's. One ngspice at a time (the runner runs two scripts at
+# once); the decks `make bench` ran are reused from $WORK/bench/.
 cd "$ROOT" || exit 1
 T=$BUILD/tests/50_bench; rm -rf "$T"; mkdir -p "$T"
 WORK=${WORK:-$BUILD/work}
@@ -23,7 +24,7 @@ DAMAGE="tclsh tests/cases/bench/damage.tcl"
 run() {
     local name=$1 lib=$2 ref=$3
     tclsh bench/bench.tcl -cell "$cell" -corner "$corner" -lib "$lib" -netlist "$net" \
-        -work "$WORK/bench/${cell}_$corner" -jobs 2 ${ref:+-resim "$ref"} >"$T/$name.txt" 2>"$T/$name.err"
+        -work "$WORK/bench/${cell}_$corner" -jobs 1 ${ref:+-resim "$ref"} >"$T/$name.txt" 2>"$T/$name.err"
 }
 # caught NAME KIND WHAT LIB: the bench exits 1 and fails a KIND line it passed on the undamaged Liberty
 caught() {

@@ -23,7 +23,7 @@ What is measured, and how:
   where the Liberty's rise and fall differ most, so a swap of the two tables is visible.
 - timing_sense: which output edge follows which input edge in each side state; the Liberty's groups per
   (output, input) must be exactly the simulated senses (two groups or non_unate for a non-unate arc).
-- Internal power: supply energy over the edge's window, less the static current, less the energy that
+- Internal power: supply energy over the edge's window (3 ns of settling after the ramp) less the energy that
   goes into the load (C*V^2 on a rising output, none on a falling one; a power tool adds 1/2 C*V^2 per
   toggle, the same per cycle), shared evenly among the outputs that switch in the same event (a power
   tool adds every output's internal energy), in pJ; the mean over every (side state, input edge) that
