@@ -62,6 +62,23 @@ for cell in $cells; do
         notok "$cell: could not write the wrong-function model: $(cat "$d/make.err")"
     fi
 
+    # just inside and just past the level limit: VGND lifted by 0.95x and 1.05x the tolerance
+    lim=$(tclsh scripts/spec.tcl tolerance level_rel)
+    for k in 0.95 1.05; do
+        d=$T/$cell/level_$k
+        mkdir -p "$d"
+        frac=$(echo "puts [expr {$lim * $k}]" | tclsh)
+        tclsh tests/cases/sim/shift_ground.tcl "$pex" "$cell" "$typical" "$frac" "$d/$cell.pex.spice"
+        run_sim "$cell" "$typical" "$d/$cell.pex.spice" "$model" "$d/run"; rc=$?
+        if [ "$k" = 0.95 ]; then
+            [ $rc -eq 0 ] && ok "$cell: low outputs $k x the level tolerance off the rail pass" \
+                || notok "$cell: low outputs $k x the level tolerance off the rail failed (exit $rc, $d/run/report.md)"
+        else
+            [ $rc -eq 1 ] && grep -q "LEVEL" "$d/run/report.md" && ok "$cell: low outputs $k x the level tolerance off the rail fail the level check" \
+                || notok "$cell: low outputs $k x the level tolerance off the rail not caught (exit $rc, $d/run/report.md)"
+        fi
+    done
+
     # damaged: a copy of the layout with the inner node that drives an output cut (its li1 erased)
     d=$T/$cell/cut
     mkdir -p "$d"
