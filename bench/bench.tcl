@@ -403,20 +403,17 @@ dict for {pt pairs} $extra {
     lappend later $name
 }
 
-# Max load: the largest slew into max_capacitance, every input with its first side state that toggles
-# the output.
+# Max load: the largest slew into max_capacitance, every input in every side state that toggles the
+# output (the Liberty's transition tables are the worst over side states, so is the bench's figure).
 set mdeck {}
 foreach o $outputs {
     set maxcap [liberty::attr [liberty::pin $cell $o] max_capacitance ""]
     if {$maxcap eq ""} continue
-    foreach pin $inputs {
-        foreach kk [lsort -integer [array names inst]] {
-            lassign $inst($kk) pt o2 pin2 s
-            if {$pt eq [lindex $pts 0] && $o2 eq $o && $pin2 eq $pin && $beh($kk) in {positive negative}} {
-                lappend mdeck [list [incr k] $o $pin $s [lindex $axis($o,slew) end] $maxcap]
-                set maxinst($k) [list $o $pin $s]
-                break
-            }
+    foreach kk [lsort -integer [array names inst]] {
+        lassign $inst($kk) pt o2 pin s
+        if {$pt eq [lindex $pts 0] && $o2 eq $o && $beh($kk) in {positive negative}} {
+            lappend mdeck [list [incr k] $o $pin $s [lindex $axis($o,slew) end] $maxcap]
+            set maxinst($k) [list $o $pin $s]
         }
     }
 }
@@ -635,11 +632,15 @@ foreach o $outputs {
     if {$v ne ""} { fact [expr {$v <= $maxtr * (1 + 1e-6)}] max_transition "$o (output)" "liberty $v <= spec $maxtr" }
     set mc [liberty::attr $p max_capacitance ""]
     if {$mc eq ""} { fact 0 max_capacitance $o "missing"; continue }
-    verdict max_capacitance "$o = largest load index" $mc [lindex $axis($o,load) end] maxcap_index
-    if {[info exists drive] && $drive == 1} {
-        set lim [dict get $spec limits max_capacitance_x1]
-        fact [expr {$mc >= $lim * (1 - 1e-5)}] max_capacitance "$o >= spec x1" "liberty $mc spec $lim"
+    # the ceiling: the spec's max_capacitance for the cell's drive (the name's _<n>)
+    if {![info exists drive] || ![dict exists $spec limits max_capacitance_x$drive]} {
+        fact 0 max_capacitance "$o ceiling" "the spec has no max_capacitance for [expr {[info exists drive] ? "drive x$drive" : "a cell name without _<drive>"}]"
+        continue
     }
+    set ceiling [dict get $spec limits max_capacitance_x$drive]
+    set ceil_tol [dict get $tol maxcap_ceiling rel]
+    fact [expr {$mc <= $ceiling * (1 + $ceil_tol)}] max_capacitance "$o <= ceiling" "liberty $mc spec x$drive $ceiling"
+    set at_ceiling [expr {$mc >= $ceiling * (1 - $ceil_tol)}]
     set worsttr 0; set who ""
     foreach kk [array names maxinst] {
         lassign $maxinst($kk) o2 pin s
@@ -651,9 +652,19 @@ foreach o $outputs {
             }
         }
     }
-    set bound [expr {$maxtr * (1 + [dict get $tol transition rel])}]
-    fact [expr {$worsttr > 0 && $worsttr <= $bound}] max_capacitance "$o slew at max load" \
-        [format "%.4g ns at slew %s, load %s (%s) <= %.4g" $worsttr [lindex $axis($o,slew) end] $mc $who $bound]
+    set where [format "at slew %s, load %s (%s)" [lindex $axis($o,slew) end] $mc $who]
+    if {$worsttr <= 0} {
+        fact 0 max_capacitance "$o slew at max load" "no output edge simulated $where"
+    } elseif {$at_ceiling} {
+        # the ceiling: the cell drives it within max_transition (with the transition allowance)
+        set bound [expr {$maxtr * (1 + [dict get $tol transition rel])}]
+        fact [expr {$worsttr <= $bound}] max_capacitance "$o slew at max load" \
+            [format "%.4g ns %s <= %.4g (max_capacitance is the ceiling)" $worsttr $where $bound]
+    } else {
+        # below the ceiling: the load at which the worst transition reaches max_transition
+        verdict max_capacitance "$o slew at max load" $maxtr $worsttr transition \
+            "lib = max_transition, sim = worst transition $where"
+    }
 }
 
 # ---- regression: the worst arc's cell_rise at both points against the reference at the spec's limit ----

@@ -13,18 +13,20 @@
 # leakage: 30 %. Sub-threshold current is exponential in Vth and temperature, so solver tolerances and
 #   the summing of bulk currents move it by tens of per cent; doubled is 100 % off.
 # max_transition: equal to the spec's limit within 1e-6 (a written figure, not a measurement).
-# max_capacitance: equal to the tables' largest load index (1e-5 relative; catches the smallest index
-#   written for the largest) and at least the spec's x1 limit; the output transition simulated at
-#   max_capacitance with the largest slew index must stay within max_transition * (1 + delay rel): the
-#   cell must be able to drive the load it claims with an output slew the next input accepts, with the
-#   same allowance for model difference as any other transition.
+# max_capacitance: never above the spec's ceiling for the cell's drive (1e-5 relative: a written
+#   figure of 7 digits). The worst output transition simulated at max_capacitance with the largest slew
+#   index, over every input and side state, must be max_transition within the transition limit where
+#   max_capacitance is below the ceiling (it is the load at which the cell reaches max_transition: the
+#   smallest load index written instead gives a fraction of it), and at most max_transition * (1 +
+#   transition rel) where it is the ceiling: the cell must drive the load it claims with an output slew
+#   the next input accepts, with the same allowance for model difference as any other transition.
 dict set tol delay        {rel 0.10 abs 0.003}
 dict set tol transition   {rel 0.10 abs 0.003}
 dict set tol capacitance  {rel 0.15 abs 0.0}
 dict set tol power        {rel 0.20 abs 0.0005}
 dict set tol leakage      {rel 0.30 abs 0.0}
 dict set tol limit_exact  {rel 1e-6 abs 0.0}
-dict set tol maxcap_index {rel 1e-5 abs 0.0}
+dict set tol maxcap_ceiling {rel 1e-5 abs 0.0}
 
 # The two table positions checked for every arc, 1-based (index_1 = input slew, index_2 = load):
 # (2,2) is a fast edge at a light load, (5,4) a slow input edge at a medium load, where the

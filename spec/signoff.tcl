@@ -32,6 +32,7 @@ dict set spec derate ss_100C_1v60 {late 1.05 early 0.95}
 dict set spec derate ff_n40C_1v95 {late 1.05 early 0.95}
 
 dict set spec limits max_transition 1.5
+# the ceiling for an x1 output; the Liberty writes less where the tables reach max_transition sooner
 dict set spec limits max_capacitance_x1 0.1565651
 
 dict set spec index slew {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}

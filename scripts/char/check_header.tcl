@@ -3,8 +3,13 @@
 #   tclsh scripts/char/check_header.tcl LIBERTY CORNER ?SPEC? ?CELLSDIR?
 # library name, units, operating conditions and nominal values, voltage map, thresholds,
 # table templates (the spec's slew and load indices, in order, exactly), default and per-output
-# max_transition, per-output max_capacitance (spec limits max_capacitance_x<drive>, drive from
-# the cell's function.tcl), and that no table carries indices of its own that differ.
+# max_transition, per-output max_capacitance, and that no table carries indices of its own that differ.
+# max_capacitance must equal min(ceiling, load at max_transition): the ceiling is the spec's
+# limits max_capacitance_x<drive> (drive from the cell's function.tcl); the load is recomputed from
+# the file's own tables: w(c) = the largest value at load column c of every rise_transition and
+# fall_transition table of the pin, interpolated linearly in load between the load index before the
+# first w(c) >= max_transition and that one (the smallest load if the first column reaches it; the
+# ceiling if none does), rounded to 7 significant digits.
 # Prints one line per mismatch; exit 1 on any.
 set here [file dirname [file normalize [info script]]]
 source [file join $here libparse.tcl]
@@ -99,6 +104,42 @@ proc check_tables {where nodes} {
         check_tables "$where [lindex $n 1]" $gb
     }
 }
+# the load index list of a table group: its own index_2, else its template's
+proc table_loads {body t} {
+    set i2 [libparse::complex [lindex $t 3] index_2]
+    if {$i2 eq ""} {
+        set tpl [libparse::find $body lu_table_template [lindex $t 2]]
+        set i2 [libparse::complex [lindex $tpl 3] index_2]
+    }
+    return [libparse::split_values $i2]
+}
+# the load at which the worst output transition of an output pin's tables reaches `limit`
+# ("" if no table column reaches it)
+proc load_at_limit {body pb limit} {
+    set w {}; set loads {}
+    foreach tg [libparse::groups $pb timing] {
+        foreach t [concat [libparse::groups [lindex $tg 3] rise_transition] [libparse::groups [lindex $tg 3] fall_transition]] {
+            set tl [table_loads $body $t]
+            if {$loads eq ""} { set loads $tl } elseif {$tl ne $loads} { error "tables with different load indices" }
+            foreach row [libparse::table $t] {
+                if {[llength $row] != [llength $loads]} { error "a row of [llength $row] values for [llength $loads] loads" }
+                for {set c 0} {$c < [llength $row]} {incr c} {
+                    if {$c >= [llength $w] || [lindex $row $c] > [lindex $w $c]} { lset w $c [lindex $row $c] }
+                }
+            }
+        }
+    }
+    if {![llength $w]} { error "no transition tables" }
+    for {set c 0} {$c < [llength $w]} {incr c} {
+        if {[lindex $w $c] < $limit} continue
+        if {$c == 0} { return [format %.7g [lindex $loads 0]] }
+        set l0 [lindex $loads $c-1]; set l1 [lindex $loads $c]
+        set w0 [lindex $w $c-1]; set w1 [lindex $w $c]
+        return [format %.7g [expr {$l0 + ($limit - $w0) * ($l1 - $l0) / ($w1 - $w0)}]]
+    }
+    return ""
+}
+
 set cells [libparse::groups $body cell]
 if {![llength $cells]} { mismatch cells none "at least one" }
 foreach c $cells {
@@ -112,7 +153,13 @@ foreach c $cells {
         if {[libparse::attr $pb direction] ne "output"} continue
         set where "cell $cname_ pin [lindex $p 2]"
         expect_num "$where max_transition" [libparse::attr $pb max_transition] $maxtr
-        expect_num "$where max_capacitance" [libparse::attr $pb max_capacitance] $maxcap
+        if {![string is double -strict $maxcap]} { mismatch "$where max_capacitance" [libparse::attr $pb max_capacitance] $maxcap; continue }
+        if {[catch {set atlimit [load_at_limit $body $pb $maxtr]} err]} { mismatch "$where transition tables" $err "readable"; continue }
+        set want [expr {$atlimit ne "" && $atlimit < $maxcap ? $atlimit : $maxcap}]
+        set got [libparse::attr $pb max_capacitance]
+        if {![same_number $got $want]} {
+            mismatch "$where max_capacitance" $got "$want = min(ceiling $maxcap, load at max_transition [expr {$atlimit eq "" ? "beyond the tables" : $atlimit}])"
+        }
     }
     check_tables "cell $cname_" [lindex $c 3]
 }

@@ -19,6 +19,11 @@ namespace eval deck {
     variable step_small 5e-12
     variable step_load 2e-15
     variable options {}
+    # gmin of the leakage operating points: ngspice's default (1e-12 S from every node to ground)
+    # carries several times the devices' own leakage; 1e-15 S is converged (1e-18 moves it under
+    # 1 %). The transients keep ngspice's default gmin, set back after the operating points.
+    variable leak_gmin 1e-15
+    variable default_gmin 1e-12
 }
 
 # The runs of a cell: one per (stimulus case, measured output); a case in which no output
@@ -90,7 +95,7 @@ proc deck::srcname {pin} { return "vin_[string tolower $pin]" }
 # Control-language lines for one cell (appended to the control deck).
 proc deck::cell_control {cell circuit spec corner} {
     variable t_start; variable settle_base; variable settle_per_pf; variable points_per_half
-    variable step_small; variable step_load
+    variable step_small; variable step_load; variable leak_gmin; variable default_gmin
     set name [dict get $cell name]
     set inputs [dict get $cell inputs]
     set outputs [dict get $cell outputs]
@@ -107,7 +112,8 @@ proc deck::cell_control {cell circuit spec corner} {
     lappend L "compose slews values [lmap s [dict get $spec index slew] {format %se-9 $s}]"
     lappend L "compose loads values [lmap c [dict get $spec index load] {format %se-12 $c}]"
     lappend L "let clmin = loads\[0\]"
-    # leakage: an operating point per input state
+    # leakage: an operating point per input state, at the low gmin
+    lappend L "option gmin=$leak_gmin"
     set k 0
     foreach st [cellfunc::states $inputs] {
         dict for {p val} $st {
@@ -119,6 +125,7 @@ proc deck::cell_control {cell circuit spec corner} {
         lappend L "destroy all"
         incr k
     }
+    lappend L "option gmin=$default_gmin"
     # timing, energy and input charge: every run at every table point
     set nsl [llength [dict get $spec index slew]]
     set ncl [llength [dict get $spec index load]]

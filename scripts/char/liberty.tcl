@@ -87,6 +87,39 @@ proc liberty::header {spec cname libname rails} {
     return $L
 }
 
+# max_capacitance of an output pin: the spec's ceiling for the cell's drive, lowered to the load at
+# which the pin's worst output transition reaches max_transition. w(c), the worst transition at load
+# index c, is the largest value at column c of every rise_transition and fall_transition table of the
+# pin (every arc, every input slew), taken as printed so a reader of the file recomputes the same.
+# The load is interpolated linearly in load between the index before the first c with
+# w(c) >= max_transition and that c (the smallest load if w already reaches it there; the ceiling if
+# no w reaches it), rounded to 7 significant digits; max_capacitance = min(ceiling, that load).
+proc liberty::max_capacitance {loads tables limit ceiling} {
+    set w {}
+    foreach t $tables {
+        foreach row $t {
+            set c 0
+            foreach x $row {
+                set x [liberty::num $x]
+                if {$c >= [llength $w]} { lappend w $x } elseif {$x > [lindex $w $c]} { lset w $c $x }
+                incr c
+            }
+        }
+    }
+    set c 0
+    while {$c < [llength $w] && [lindex $w $c] < $limit} { incr c }
+    if {$c == [llength $w]} { return $ceiling }
+    if {$c == 0} {
+        set load [lindex $loads 0]
+    } else {
+        set l0 [lindex $loads $c-1]; set l1 [lindex $loads $c]
+        set w0 [lindex $w $c-1]; set w1 [lindex $w $c]
+        set load [expr {$l0 + ($limit - $w0) * ($l1 - $l0) / ($w1 - $w0)}]
+    }
+    set load [format %.7g $load]
+    return [expr {$load < $ceiling ? $load : $ceiling}]
+}
+
 proc liberty::table_lines {group template rows indent} {
     set L [list "$indent$group (\"$template\") \{"]
     set vals [lmap row $rows {format {"%s"} [join [lmap x $row {liberty::num $x}] ", "]}]
@@ -150,12 +183,17 @@ proc liberty::cell {spec cell fig area} {
         lappend L "$I\}"
     }
     set arcs [cellfunc::arcs $cell]
+    set maxtr [dict get $spec limits max_transition]
     foreach y [dict get $cell outputs] {
+        set trans {}
+        dict for {key t} [dict get $fig timing] {
+            if {[lindex $key 1] eq $y} { lappend trans [dict get $t rise_transition] [dict get $t fall_transition] }
+        }
         lappend L "${I}pin (\"$y\") \{"
         lappend L "$I    direction : \"output\";"
         lappend L "$I    function : \"[dict get $cell function $y]\";"
-        lappend L "$I    max_capacitance : $maxcap;"
-        lappend L "$I    max_transition : [dict get $spec limits max_transition];"
+        lappend L "$I    max_capacitance : [liberty::max_capacitance [dict get $spec index load] $trans $maxtr $maxcap];"
+        lappend L "$I    max_transition : $maxtr;"
         lappend L "$I    related_power_pin : \"VPWR\";"
         lappend L "$I    related_ground_pin : \"VGND\";"
         foreach arc $arcs {

@@ -4,6 +4,11 @@
 # the outputs, the input-source currents and the supply current; the measurements come from
 # the recorded waveforms. Conditions (corners, slew, loads, step, thresholds) come from spec/signoff.tcl.
 namespace eval bench {
+    # gmin of the leakage operating points: ngspice's default (1e-12 S from every node to ground)
+    # carries several times the devices' own leakage; 1e-15 S is converged (1e-18 moves it under
+    # 1 %). The transient keeps ngspice's default gmin, set back after the operating points.
+    variable leak_gmin 1e-15
+    variable default_gmin 1e-12
     variable root [expr {[info exists ::env(ROOT)] ? $::env(ROOT)
                          : [file normalize [file join [file dirname [info script]] .. ..]]}]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -156,11 +161,13 @@ endmodule"
 # Write and run one deck. Options (dict):
 #   netlist subckt inputs outputs power corner loads leakage(0/1) dir
 # One instance per load, each with its own input and supply sources; an optional static
-# instance whose DC inputs are set to each state in turn for an operating-point leakage.
+# instance whose DC inputs are set to each state in turn for an operating-point leakage (at leak_gmin).
 # Returns a dict: tour, step, ramp, vdd, loads, wave (file), leak (state -> supply current).
 proc bench::run {opts} {
     variable pdk_root
     variable pdk
+    variable leak_gmin
+    variable default_gmin
     dict with opts {}
     file mkdir $dir
     set n [llength $inputs]
@@ -219,12 +226,14 @@ proc bench::run {opts} {
     lappend d ".control"
     lappend d "set numdgt=12"
     if {$leakage} {
+        lappend d "option gmin=$leak_gmin"
         for {set s 0} {$s < (1 << $n)} {incr s} {
             foreach p $inputs k [lsearch -all $inputs *] {
                 lappend d "alter vin_lk_$p dc=[expr {[bit $s $k $n] * $vdd}]"
             }
             lappend d "op" "let leak = -vdd_lk#branch" "echo \"LEAK $s \$&leak\""
         }
+        lappend d "option gmin=$default_gmin"
     }
     set vecs [lmap p $inputs {format v(in_%s_%s) [lindex $insts 0] $p}]
     foreach inst $insts {

@@ -5,8 +5,11 @@
 #  (c) every figure of the committed views/lib/<lib>__<corner>.lib lies within the spec's tolerance
 #      (liberty_rel, or liberty_abs_ns for times) of the regenerated one, with the same structure.
 # Damaged cases each check must catch: a Liberty OpenSTA warns about; spec copies with one value
-# changed; a delay 1.5 % off (must fail), 0.5 % off (must pass), halved (must fail); a table row
-# dropped; an unknown corner given to the characterizer.
+# changed (the max_capacitance ceiling lowered just below the smallest max_capacitance written: a
+# higher ceiling changes nothing where the tables reach max_transition first); a max_capacitance
+# written as the smallest load index, as the ceiling where the tables reach max_transition below it,
+# or one unit of its 7th digit high; a delay 1.5 % off (must fail), 0.5 % off (must pass), halved
+# (must fail); a table row dropped; an unknown corner given to the characterizer.
 set -u
 : "${ROOT:?}" "${BUILD:?}"
 LIBREF=${LIBREF:-$BUILD/libs.ref/vadda}
@@ -56,13 +59,40 @@ for k in $CORNERS; do
 
     # (b) header against the spec, and against spec copies with one value changed
     check "$k: header equals spec/signoff.tcl" header_ok "$lib" "$k"
+    # the output pins' max_capacitance values, in file order
+    maxcaps=$(sed -n 's/^ *max_capacitance : *\([-+0-9.eE]*\);.*/\1/p' "$lib")
+    mcmin=$(tr ' ' '\n' <<<"$maxcaps" | sort -g | head -n 1)
     i=0
     for key in "index slew" "index load" "thresholds delay" "thresholds slew_lower" "thresholds slew_upper" \
                "limits max_transition" "limits max_capacitance_x1" "corners $k voltage" "corners $k temperature"; do
         i=$((i + 1))
-        what=$(tclsh "$CASES/damage_spec.tcl" "$ROOT/spec/signoff.tcl" "$d/spec_$i.tcl" $key)
+        to=()
+        [ "$key" = "limits max_capacitance_x1" ] && to=(-to "$(awk -v m="$mcmin" 'BEGIN { printf "%.7g", m * 0.999 }')")
+        what=$(tclsh "$CASES/damage_spec.tcl" "$ROOT/spec/signoff.tcl" "$d/spec_$i.tcl" "${to[@]}" $key)
         fails_as "$k: damaged spec ($what) fails the header check" header_ok "$lib" "$k" "$d/spec_$i.tcl"
     done
+    # max_capacitance: min(ceiling, load at max_transition from the file's own tables)
+    ceiling=$(tclsh "$ROOT/scripts/spec.tcl" limits max_capacitance_x1)
+    first_load=$(tclsh "$ROOT/scripts/spec.tcl" index load | awk '{print $1}')
+    set_maxcap() { # IN OUT VALUE ALL: max_capacitance := VALUE on the first output pin (every one if ALL=all)
+        awk -v v="$3" -v all="$4" '/^ *max_capacitance :/ && (all == "all" || !done) { sub(/: *[-+0-9.eE]+;/, ": " v ";"); done = 1 } { print }' "$1" >"$2"
+    }
+    set_maxcap "$lib" "$d/maxcap_min.lib" "$first_load" first
+    fails_as "$k: damaged: max_capacitance written as the smallest load index ($first_load) fails the header check" \
+        header_ok "$d/maxcap_min.lib" "$k"
+    mc1=$(head -n 1 <<<"$maxcaps")
+    up=$(awk -v m="$mc1" 'BEGIN { e = int(log(m) / log(10)); if (10 ^ e > m) e--; printf "%.7g", m + 10 ^ (e - 6) }')
+    set_maxcap "$lib" "$d/maxcap_up.lib" "$up" first
+    fails_as "$k: damaged: max_capacitance one unit of its 7th digit high ($mc1 -> $up) fails the header check" \
+        header_ok "$d/maxcap_up.lib" "$k"
+    if awk -v m="$mcmin" -v c="$ceiling" 'BEGIN { exit !(m < c) }'; then
+        set_maxcap "$lib" "$d/maxcap_ceiling.lib" "$ceiling" all
+        fails_as "$k: damaged: max_capacitance written as the ceiling ($ceiling) where the tables reach max_transition at $mcmin fails the header check" \
+            header_ok "$d/maxcap_ceiling.lib" "$k"
+    else
+        check "$k: the tables reach max_transition beyond the ceiling on every output: max_capacitance is the ceiling ($(echo $maxcaps))" \
+            awk -v c="$ceiling" 'BEGIN { n = 0 } { n++; if ($1 != c) exit 1 } END { exit !(n > 0) }' <<<"$maxcaps"
+    fi
 
     # (c) committed against regenerated
     if [ -s "$committed" ]; then

@@ -2,7 +2,10 @@
 # The independent bench (bench/): at the typical corner every Liberty entry type of every cell agrees
 # with the bench's own simulation; damaged copies of the Liberty, made here, are each caught; the
 # worst arc re-simulates within the spec's resim tolerance of the committed Liberty, a copy 6 % off
-# fails it and one 4 % off passes.
+# fails it and one 4 % off passes. At the slow corner, where the tables reach max_transition far below
+# the spec's max_capacitance ceiling, every entry agrees too, a copy with the ceiling written as
+# max_capacitance is caught, and so is one with max_capacitance 15 % high (one 5 % high passes).
+# A max_capacitance 0.1 % above the ceiling (at the typical corner) fails the ceiling check itself.
 # BENCH_CELLS, BENCH_LIB, BENCH_NETLIST, BENCH_REF override the cell list and files (to try the bench on
 # another cell); the defaults are the build tree's. One ngspice at a time (the runner runs two scripts at
 # once); the decks `make bench` ran are reused from $WORK/bench/.
@@ -27,13 +30,31 @@ run() {
         -work "$WORK/bench/${cell}_$corner" -jobs 1 ${ref:+-resim "$ref"} >"$T/$name.txt" 2>"$T/$name.err"
 }
 # caught NAME KIND WHAT LIB: the bench exits 1 and fails a KIND line it passed on the undamaged Liberty
+# (whose report is $clean)
 caught() {
     local name=$1 kind=$2 what=$3 lib=$4 rc new
     run "$name" "$lib"; rc=$?
-    new=$(grep -E "^FAIL $kind " "$T/$name.txt" | cut -c1-60 | grep -vxF -f <(grep -E "^FAIL" "$T/$cell.clean.txt" | cut -c1-60))
+    new=$(grep -E "^FAIL $kind " "$T/$name.txt" | cut -c1-60 | grep -vxF -f <(grep -E "^FAIL" "$clean" | cut -c1-60))
     if [ $rc -eq 1 ] && [ -n "$new" ]; then ok "$cell: $what is caught ($(head -n 1 <<<"$new" | tr -s ' '))"
     else bad "$cell: $what is not caught (exit $rc; $(grep -E "^FAIL $kind " "$T/$name.txt" | head -n 1 | tr -s ' '))"; fi
 }
+
+# agrees RC: every entry type of the report $clean (bench exit RC) agrees, one line per type
+agrees() {
+    local kind n f worst
+    for kind in index timing_sense cell_rise cell_fall rise_transition fall_transition rise_power fall_power \
+                rise_capacitance fall_capacitance capacitance leakage_power cell_leakage max_transition max_capacitance; do
+        n=$(grep -cE "^(PASS|FAIL) $kind " "$clean")
+        f=$(grep -cE "^FAIL $kind " "$clean")
+        worst=$(grep -E "^(PASS|FAIL) $kind " "$clean" | grep -oE 'dev= *[-+][0-9.]+' | sed 's/dev= *//' \
+                | awk '{a = $1 < 0 ? -$1 : $1; if (a >= m) { m = a; w = $1 }} END { if (NR) print w "%" }')
+        if [ "$n" -gt 0 ] && [ "$f" -eq 0 ]; then ok "$cell $corner: $kind agrees with the bench ($n figures${worst:+, worst $worst})"
+        elif [ "$n" -eq 0 ]; then bad "$cell $corner: no $kind figure checked"
+        else bad "$cell $corner: $kind: $f of $n disagree: $(grep -E "^FAIL $kind " "$clean" | head -n 2 | tr -s ' ' | tr '\n' ';')"; fi
+    done
+    [ "$1" -eq 0 ] && ok "$cell $corner: the bench passes the built Liberty" || bad "$cell $corner: the bench fails the built Liberty (exit $1)"
+}
+slow=$(tclsh scripts/spec.tcl slow) || { bad "no slow corner in the spec"; exit 1; }
 
 for cell in $cells; do
     lib=${BENCH_LIB:-$LIBREF/lib/${libname}__$corner.lib}
@@ -43,19 +64,10 @@ for cell in $cells; do
     [ -f "$lib" ] && [ -f "$net" ] || continue
 
     # The undamaged Liberty: every entry type agrees.
+    clean=$T/$cell.clean.txt
     run "$cell.clean" "$lib" "$([ -f "$ref" ] && echo "$ref")"; rc=$?
     if [ $rc -ge 2 ]; then bad "$cell: the bench did not run (exit $rc): $(tail -n 3 "$T/$cell.clean.err" | tr '\n' ' ')"; continue; fi
-    for kind in index timing_sense cell_rise cell_fall rise_transition fall_transition rise_power fall_power \
-                rise_capacitance fall_capacitance capacitance leakage_power cell_leakage max_transition max_capacitance; do
-        n=$(grep -cE "^(PASS|FAIL) $kind " "$T/$cell.clean.txt")
-        f=$(grep -cE "^FAIL $kind " "$T/$cell.clean.txt")
-        worst=$(grep -E "^(PASS|FAIL) $kind " "$T/$cell.clean.txt" | grep -oE 'dev= *[-+][0-9.]+' | sed 's/dev= *//' \
-                | awk '{a = $1 < 0 ? -$1 : $1; if (a >= m) { m = a; w = $1 }} END { if (NR) print w "%" }')
-        if [ "$n" -gt 0 ] && [ "$f" -eq 0 ]; then ok "$cell $corner: $kind agrees with the bench ($n figures${worst:+, worst $worst})"
-        elif [ "$n" -eq 0 ]; then bad "$cell $corner: no $kind figure checked"
-        else bad "$cell $corner: $kind: $f of $n disagree: $(grep -E "^FAIL $kind " "$T/$cell.clean.txt" | head -n 2 | tr -s ' ' | tr '\n' ';')"; fi
-    done
-    [ $rc -eq 0 ] && ok "$cell $corner: the bench passes the built Liberty" || bad "$cell $corner: the bench fails the built Liberty (exit $rc)"
+    agrees $rc
 
     # Damaged copies, each must be caught by the entry type it breaks.
     out1=$(grep -E '^(PASS|FAIL) cell_rise ' "$T/$cell.clean.txt" | head -n 1 | awk '{print $3}' | cut -d'<' -f1)
@@ -79,6 +91,56 @@ for cell in $cells; do
     damaged leak cell_leakage "cell_leakage_power doubled" scale-attr - cell_leakage_power 2
     damaged leakstate leakage_power "one state's leakage doubled" scale-leakage 0 2
     damaged maxcap max_capacitance "max_capacitance replaced by the smallest load index" maxcap-min-index "$out1"
+    drive=${cell##*_}
+    ceiling=$(tclsh scripts/spec.tcl limits "max_capacitance_x$drive" 2>/dev/null)
+    if [ -n "$ceiling" ]; then
+        over=$(awk -v c="$ceiling" 'BEGIN { printf "%.7g", c * 1.001 }')
+        damaged overceil max_capacitance "$out1 max_capacitance 0.1 % above the ceiling ($ceiling -> $over)" \
+            set-attr "$out1" max_capacitance "$over"
+        r=$(grep -E "^(PASS|FAIL) max_capacitance +$out1 <= ceiling" "$T/overceil.txt")
+        grep -q '^FAIL' <<<"$r" && ok "$cell: the ceiling check itself fails max_capacitance $over ($(tr -s ' ' <<<"$r" | cut -d' ' -f3-))" \
+            || bad "$cell: the ceiling check passes max_capacitance $over: $r"
+    fi
+
+    # The slow corner: the built Liberty agrees; max_capacitance written as the spec's ceiling on every
+    # output, or 15 % high on the first, is caught; 5 % high passes (the transition limit is 10 %).
+    slib=${BENCH_SLOW_LIB:-$LIBREF/lib/${libname}__$slow.lib}
+    if [ ! -f "$slib" ]; then bad "$cell: missing $slib"
+    elif [ -z "$ceiling" ]; then bad "$cell: the spec has no limits max_capacitance_x$drive"
+    else
+        corner0=$corner lib0=$lib
+        corner=$slow lib=$slib clean=$T/$cell.$slow.clean.txt
+        run "$cell.$slow.clean" "$lib"; rc=$?
+        if [ $rc -ge 2 ]; then bad "$cell: the bench did not run at $slow (exit $rc): $(tail -n 3 "$T/$cell.$slow.clean.err" | tr '\n' ' ')"
+        else
+            agrees $rc
+            outs=$(grep -E '^(PASS|FAIL) max_capacitance ' "$clean" | awk '{print $3}' | sort -u)
+            cp "$lib" "$d.$slow.ceiling.lib"
+            for o in $outs; do
+                $DAMAGE "$d.$slow.ceiling.lib" "$d.$slow.ceiling.lib" "$cell" set-attr "$o" max_capacitance "$ceiling" \
+                    2>>"$T/ceiling.damage.err" || bad "$cell: could not write the ceiling on $o: $(head -n 1 "$T/ceiling.damage.err")"
+            done
+            caught "$slow.ceiling" max_capacitance "max_capacitance written as the ceiling $ceiling on $(echo $outs) at $slow" \
+                "$d.$slow.ceiling.lib"
+            mc=$(sed -n "/pin (\"$out1\")/,/max_capacitance/s/.*max_capacitance : *\([-+0-9.eE]*\).*/\1/p" "$lib" | head -n 1)
+            for k in 1.15 1.05; do
+                v=$(awk -v m="$mc" -v k="$k" 'BEGIN { printf "%.7g", m * k }')
+                awk -v v="$v" -v c="$ceiling" 'BEGIN { exit !(v < c) }' || bad "$cell: $out1 max_capacitance x$k ($v) is not below the ceiling $ceiling"
+                if ! $DAMAGE "$lib" "$d.$slow.maxcap$k.lib" "$cell" set-attr "$out1" max_capacitance "$v" 2>"$T/maxcap$k.damage.err"; then
+                    bad "$cell: could not make the copy with max_capacitance x$k: $(head -n 1 "$T/maxcap$k.damage.err")"; continue
+                fi
+                if [ "$k" = 1.15 ]; then
+                    caught "$slow.maxcap$k" max_capacitance "$out1 max_capacitance x$k ($mc -> $v pF) at $slow" "$d.$slow.maxcap$k.lib"
+                else
+                    run "$slow.maxcap$k" "$d.$slow.maxcap$k.lib"
+                    r=$(grep -E "^(PASS|FAIL) max_capacitance +$out1 slew at max load" "$T/$slow.maxcap$k.txt")
+                    grep -q '^PASS' <<<"$r" && ok "$cell: $out1 max_capacitance x$k ($mc -> $v pF) at $slow passes ($(tr -s ' ' <<<"$r" | cut -d' ' -f8-11))" \
+                        || bad "$cell: $out1 max_capacitance x$k at $slow fails: $(tr -s ' ' <<<"$r")"
+                fi
+            done
+        fi
+        corner=$corner0 lib=$lib0 clean=$T/$cell.clean.txt
+    fi
 
     # Regression: one arc re-simulates within the spec's resim tolerance of the committed Liberty.
     [ -f "$ref" ] || continue

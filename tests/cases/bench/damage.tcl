@@ -7,6 +7,7 @@
 #   swap-tables PIN GROUP N TABLE1 TABLE2  exchange two tables' values
 #   flip-sense PIN N                       positive_unate <-> negative_unate (non_unate -> positive_unate)
 #   scale-attr PIN ATTR FACTOR             a pin's simple attribute; PIN "-" for the cell's own
+#   set-attr PIN ATTR VALUE                write a pin's simple attribute; PIN "-" for the cell's own
 #   scale-leakage K FACTOR                 the value of the cell's K-th leakage_power group (from 0)
 #   maxcap-min-index PIN                   max_capacitance := the smallest load index of PIN's tables
 lassign $argv in out cell op
@@ -106,6 +107,14 @@ switch -- $op {
             error "damage: no $attr"
         }
         replace_span {*}$v [times $factor [string range $text {*}$v]]
+    }
+    set-attr {
+        lassign $args pin attr value
+        if {$pin eq "-"} { set a0 $c0; set a1 $c1 } else { lassign [pin_span $pin] a0 a1 }
+        if {![regexp -start $a0 -indices "\\m$attr\\s*:\\s*(\[-+0-9.eE\]+)" $text -> v] || [lindex $v 1] > $a1} {
+            error "damage: no $attr"
+        }
+        replace_span {*}$v $value
     }
     scale-leakage {
         lassign $args n factor

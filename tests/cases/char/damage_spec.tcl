@@ -1,12 +1,16 @@
 #!/usr/bin/env tclsh
-# Damaged spec copy: one value changed by +10 % (for a list, its middle element).
-#   tclsh damage_spec.tcl IN OUT KEY ?KEY ...?
+# Damaged spec copy: one value changed by +10 % (for a list, its middle element), or set to VALUE.
+#   tclsh damage_spec.tcl IN OUT ?-to VALUE? KEY ?KEY ...?
 # The copy is the spec followed by one `dict set spec KEY... VALUE` line. Prints "<old> -> <new>".
 lassign $argv in out
 set keys [lrange $argv 2 end]
+set to ""
+if {[lindex $keys 0] eq "-to"} { set to [lindex $keys 1]; set keys [lrange $keys 2 end] }
 source $in
 set old [dict get $spec {*}$keys]
-if {[llength $old] > 1} {
+if {$to ne ""} {
+    set new $to
+} elseif {[llength $old] > 1} {
     set i [expr {[llength $old] / 2}]
     set new [lreplace $old $i $i [expr {[lindex $old $i] * 1.1}]]
 } else {

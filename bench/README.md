@@ -30,8 +30,11 @@ What is measured, and how:
   gives that output edge. (The kit's Liberty takes 1/2 C*V^2 off both edges instead.)
 - Capacitance: the charge an input takes over its edge / VDD, the mean over states, points and loads.
 - Leakage: DC operating point per input state (gmin 1e-15), V x I of the supply.
-- max_transition equals the spec; max_capacitance equals the largest load index and at least the spec's
-  x1 limit; the output slew at max_capacitance with the largest slew stays within max_transition + 10 %.
+- max_transition equals the spec. max_capacitance is never above the spec's ceiling for the drive
+  (`limits max_capacitance_x<n>`); the worst output slew simulated at max_capacitance with the largest
+  index slew (every input, every side state that toggles the output) is max_transition within the
+  transition limit where max_capacitance is below the ceiling, and at most max_transition + 10 % where
+  it is the ceiling.
 - `-resim`: the worst simulated arc's cell_rise at both points against the committed Liberty, within the
   spec's `resim_rel` / `resim_abs_ns`.
 

@@ -24,7 +24,7 @@ Measured by scripts/figures on one bench (scripts/sim/bench.tcl), the two cells 
 | output transition COUT, 20 fF (ps) | 230.5 | 230.8 | 0.999 |
 | output transition SUM, 20 fF (ps) | 230.9 | 232.4 | 0.994 |
 | energy per output transition, 5 fF (fJ) | 21.45 | 21.74 | 0.987 |
-| leakage, average of 8 states (pW) | 36.40 | 37.00 | 0.984 |
+| leakage, average of 8 states (pW) | 8.09 | 8.73 | 0.927 |
 | input capacitance A (fF) | 6.385 | 7.359 | 0.868 |
 | input capacitance B (fF) | 6.593 | 6.387 | 1.032 |
 | input capacitance CIN (fF) | 5.046 | 4.882 | 1.034 |
