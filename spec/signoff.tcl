@@ -55,3 +55,4 @@ dict set spec bench step 5.0             ;# ns each input state is held before i
 dict set spec tolerance level_rel 0.10   ;# a settled output lies within this fraction of the supply from its rail
 dict set spec tolerance report_rel 0.01  ;# a regenerated report's numbers against the committed report
 dict set spec tolerance kit_bench_rel 0.25 ;# the kit peer on this bench against the kit Liberty at the same point
+dict set spec tolerance figures_liberty_rel 0.05 ;# a cell on the figures bench against its own Liberty at the same point

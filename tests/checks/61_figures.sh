@@ -3,7 +3,8 @@
 # on the same bench); the build's report and datasheet and the committed reports/<cell>.md agree with
 # them within the spec's report_rel; FIGURES-PENDING.md holds exactly the rows of the missed goals;
 # the pending logic lists a figure 6 % past its goal and not one 6 % inside; the kit peer on this bench
-# agrees with the kit Liberty within kit_bench_rel. Each comparison has a damaged case that must fail.
+# agrees with the kit Liberty within kit_bench_rel, and the cell itself with its own Liberty within
+# figures_liberty_rel. Each comparison has a damaged case that must fail.
 set -u
 cd "$ROOT"
 BUILD=${BUILD:-$ROOT/build}
@@ -126,6 +127,24 @@ for cell in $cells; do
             ok "$cell: bench $what at $shift x kit_bench_rel from the Liberty: check passes=$got"
         else
             notok "$cell: bench $what at $shift x kit_bench_rel from the Liberty: check passes=$got, expected $passes"
+        fi
+    done < <(cases tests/cases/figures/bench_limit.txt)
+
+    # the cell's own figures agree with its own Liberty (made by scripts/char, no shared code)
+    own_lib=$LIBREF/lib/vadda__$corner.lib
+    own_rel=$(tclsh scripts/spec.tcl tolerance figures_liberty_rel)
+    tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/fig/$cell.tcl" -dir "$R/own" \
+        -lib "$own_lib" -tol figures_liberty_rel | tee "$R/own.out"
+    [ "${PIPESTATUS[0]}" -eq 0 ] || failed=1
+    while IFS=';' read -r family shift passes; do
+        rel=$(echo "puts [expr {$shift * $own_rel}]" | tclsh)
+        what=$(edit setrel "$R/fig/$cell.tcl" "$R/own/liberty.tcl" "$R/own_shifted.tcl" "$family" "$rel")
+        if tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/own_shifted.tcl" -dir "$R/own_shifted" \
+                -lib "$own_lib" -tol figures_liberty_rel >/dev/null 2>&1; then got=yes; else got=no; fi
+        if [ "$got" = "$passes" ]; then
+            ok "$cell: $what at $shift x figures_liberty_rel from its own Liberty: check passes=$got"
+        else
+            notok "$cell: $what at $shift x figures_liberty_rel from its own Liberty: check passes=$got, expected $passes"
         fi
     done < <(cases tests/cases/figures/bench_limit.txt)
 done

@@ -4,7 +4,7 @@
 #       copy CELL.tcl and kit/PEER.tcl; FIGURE `area` sets the cell's sites to FACTOR x goal_sites,
 #       `delay LI` scales the cell's delays at load LI so its worst is FACTOR x the peer's worst.
 #       Prints the figure's name as a FIGURES-PENDING.md row gives it.
-#   scale IN.tcl OUT.tcl FAMILY FACTOR      scale the first value of FAMILY (delay, trans, cin)
+#   scale IN.tcl OUT.tcl FAMILY FACTOR      scale the first value of FAMILY (delay, trans, cin; leak: the leakage)
 #   setrel IN.tcl LIB.tcl OUT.tcl FAMILY REL set the first value of FAMILY to (1 + REL) x LIB's
 #   report IN.md OUT.md ROWTEXT FACTOR      scale the first number after ROWTEXT on its line
 source [file join $::env(ROOT) scripts figures figlib.tcl]
@@ -39,6 +39,12 @@ switch -- $cmd {
     scale {
         lassign $argv in out family factor
         set fig [figlib::read_fig $in]
+        if {$family eq "leak"} {
+            dict set fig leakage [expr {[dict get $fig leakage] * $factor}]
+            figlib::write_fig $fig $out
+            puts "leakage"
+            return
+        }
         set key [lindex [dict keys [dict get $fig $family]] 0]
         dict set fig $family $key [expr {[dict get $fig $family $key] * $factor}]
         figlib::write_fig $fig $out
