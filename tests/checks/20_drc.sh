@@ -15,10 +15,9 @@ PY=${PYTHON_EXE:-/opt/eda/bin/python3}
 LIBREF=$BUILD/libs.ref/vadda
 SIGNOFF=$BUILD/signoff/drc
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
-fail=0
-ok()  { echo "ok - $*"; }
-nok() { echo "not ok - $*"; fail=1; }
-check() { if eval "$1"; then ok "$2"; else nok "$2"; fi; }
+source "$ROOT/tests/lib.sh"
+# here a check is an expression to eval, then its text
+check() { if eval "$1"; then ok "$2"; else notok "$2"; fi; }
 
 # count of one rule in a count file ("<n>\t<rule text>"); Magic rule texts end in "(<id>)"
 rule_count() {
@@ -42,16 +41,16 @@ for mag in cells/*/*.mag; do
     if [ -f "$SIGNOFF/$cell.drc.pass" ] && [ "$SIGNOFF/$cell.drc.pass" -nt "$mag" ]; then
         ok "$cell: DRC sign-off built and newer than the layout ($SIGNOFF/$cell.drc.pass)"
     else
-        nok "$cell: no current DRC sign-off in $SIGNOFF (make drc)"
+        notok "$cell: no current DRC sign-off in $SIGNOFF (make drc)"
     fi
     tclsh scripts/magic/drc_verdict.tcl "$cell" "$SIGNOFF" > "$W/verdict.txt"
     while IFS= read -r line; do
-        case "$line" in pass\ -\ *) ok "${line#pass - }" ;; *) nok "${line#FAIL - }" ;; esac
+        case "$line" in pass\ -\ *) ok "${line#pass - }" ;; *) notok "${line#FAIL - }" ;; esac
     done < "$W/verdict.txt"
 
     # damaged copies
     cases=tests/cases/drc/$cell.damage
-    if [ ! -f "$cases" ]; then nok "$cell: no damaged cases in $cases"; continue; fi
+    if [ ! -f "$cases" ]; then notok "$cell: no damaged cases in $cases"; continue; fi
     grep -v '^\s*#' "$cases" | grep -v '^\s*$' | while read -r name layer gdsl x1 y1 x2 y2 rule mrule krule; do
         D=$W/$name; mkdir -p "$D"
         # the undamaged spot sits exactly at the rule: nothing below it, something within 0.005 um above it
@@ -74,7 +73,7 @@ for mag in cells/*/*.mag; do
         else echo "not ok - $cell $name: spacing $rule - 0.005 um not caught by KLayout ($krule)"; fi
     done > "$W/damage.txt"
     cat "$W/damage.txt"
-    grep -q '^not ok' "$W/damage.txt" && fail=1
-    [ -s "$W/damage.txt" ] || nok "$cell: no damaged case ran"
+    grep -q '^not ok' "$W/damage.txt" && fails=$((fails + 1))
+    [ -s "$W/damage.txt" ] || notok "$cell: no damaged case ran"
 done
-exit $fail
+exit $((fails > 0))

@@ -15,11 +15,7 @@ SITE_W=$(tclsh "$ROOT/scripts/spec.tcl" library site_width)
 ROW_H=$(tclsh "$ROOT/scripts/spec.tcl" library row_height)
 export ROOT PDK_ROOT PDK
 rm -rf "$T"; mkdir -p "$T"
-fails=0
-ok()    { echo "ok - $*"; }
-notok() { echo "not ok - $*"; fails=$((fails + 1)); }
-check() { local what=$1; shift; if "$@" >>"$T/log" 2>&1; then ok "$what"; else notok "$what"; fi; }
-fails_as() { local what=$1; shift; if "$@" >>"$T/log" 2>&1; then notok "$what"; else ok "$what"; fi; }
+source "$ROOT/tests/lib.sh"
 # a damaged copy is caught: the check fails and its report ($2) holds the expected verdict ($3)
 caught() { local what=$1 rep=$2 pat=$3; shift 3
     if "$@" >>"$T/log" 2>&1; then notok "$what (check passed)"

@@ -12,9 +12,7 @@ T=$BUILD/tests/31_lvs
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
 export ROOT PDK_ROOT PDK
 rm -rf "$T"; mkdir -p "$T"
-fails=0
-ok()    { echo "ok - $*"; }
-notok() { echo "not ok - $*"; fails=$((fails + 1)); }
+source "$ROOT/tests/lib.sh"
 fn() { tclsh <(echo "source {$1}; puts [dict get \$cell $2]"); }
 
 # lvs DIR LAYOUT SCHEMATIC CELL: run the sign-off script, its summary in DIR

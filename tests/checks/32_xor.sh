@@ -11,9 +11,7 @@ LIBREF=$BUILD/libs.ref/vadda
 KIT_GDS=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 T=$BUILD/tests/32_xor
 rm -rf "$T"; mkdir -p "$T"
-fails=0
-ok()    { echo "ok - $*"; }
-notok() { echo "not ok - $*"; fails=$((fails + 1)); }
+source "$ROOT/tests/lib.sh"
 xor() { "$PYTHON_EXE" "$ROOT/scripts/klayout/xor.py" "$1" "$2" "$KIT_GDS" "$3" >>"$T/log" 2>&1; }
 line() { grep "^$2" "$1" 2>/dev/null | head -n 1; }
 

@@ -17,11 +17,7 @@ T=$BUILD/tests/40_liberty
 CASES=$ROOT/tests/cases/char
 CHAR=$ROOT/scripts/char
 rm -rf "$T"; mkdir -p "$T"
-fails=0
-ok()    { echo "ok - $*"; }
-notok() { echo "not ok - $*"; fails=$((fails + 1)); }
-check()    { local what=$1; shift; if "$@" >>"$T/log" 2>&1; then ok "$what"; else notok "$what"; fi; }
-fails_as() { local what=$1; shift; if "$@" >>"$T/log" 2>&1; then notok "$what (passed)"; else ok "$what"; fi; }
+source "$ROOT/tests/lib.sh"
 
 LIBNAME=$(tclsh "$ROOT/scripts/spec.tcl" library name)
 CORNERS=$(tclsh "$ROOT/scripts/spec.tcl" characterized)

@@ -12,15 +12,13 @@
 cd "$ROOT" || exit 1
 T=$BUILD/tests/50_bench; rm -rf "$T"; mkdir -p "$T"
 WORK=${WORK:-$BUILD/work}
-fails=0
-ok()  { echo "ok - $*"; }
-bad() { echo "not ok - $*"; fails=$((fails+1)); }
+source "$ROOT/tests/lib.sh"
 
-corner=$(tclsh scripts/spec.tcl typical) || { bad "no typical corner in the spec"; exit 1; }
-libname=$(tclsh scripts/spec.tcl library name) || { bad "no library name in the spec"; exit 1; }
+corner=$(tclsh scripts/spec.tcl typical) || { notok "no typical corner in the spec"; exit 1; }
+libname=$(tclsh scripts/spec.tcl library name) || { notok "no library name in the spec"; exit 1; }
 LIBREF=${LIBREF:-$BUILD/libs.ref/$libname}
 cells=${BENCH_CELLS:-$(make -s --no-print-directory -C "$ROOT" bench-cells 2>/dev/null)}
-[ -n "$cells" ] || { bad "no cells to bench"; exit 1; }
+[ -n "$cells" ] || { notok "no cells to bench"; exit 1; }
 DAMAGE="tclsh tests/cases/bench/damage.tcl"
 
 # run NAME LIB [REF]: the bench on LIB (reusing the decks make already ran), report in $T/NAME.txt
@@ -36,7 +34,7 @@ caught() {
     run "$name" "$lib"; rc=$?
     new=$(grep -E "^FAIL $kind " "$T/$name.txt" | cut -c1-60 | grep -vxF -f <(grep -E "^FAIL" "$clean" | cut -c1-60))
     if [ $rc -eq 1 ] && [ -n "$new" ]; then ok "$cell: $what is caught ($(head -n 1 <<<"$new" | tr -s ' '))"
-    else bad "$cell: $what is not caught (exit $rc; $(grep -E "^FAIL $kind " "$T/$name.txt" | head -n 1 | tr -s ' '))"; fi
+    else notok "$cell: $what is not caught (exit $rc; $(grep -E "^FAIL $kind " "$T/$name.txt" | head -n 1 | tr -s ' '))"; fi
 }
 
 # agrees RC: every entry type of the report $clean (bench exit RC) agrees, one line per type
@@ -49,24 +47,24 @@ agrees() {
         worst=$(grep -E "^(PASS|FAIL) $kind " "$clean" | grep -oE 'dev= *[-+][0-9.]+' | sed 's/dev= *//' \
                 | awk '{a = $1 < 0 ? -$1 : $1; if (a >= m) { m = a; w = $1 }} END { if (NR) print w "%" }')
         if [ "$n" -gt 0 ] && [ "$f" -eq 0 ]; then ok "$cell $corner: $kind agrees with the bench ($n figures${worst:+, worst $worst})"
-        elif [ "$n" -eq 0 ]; then bad "$cell $corner: no $kind figure checked"
-        else bad "$cell $corner: $kind: $f of $n disagree: $(grep -E "^FAIL $kind " "$clean" | head -n 2 | tr -s ' ' | tr '\n' ';')"; fi
+        elif [ "$n" -eq 0 ]; then notok "$cell $corner: no $kind figure checked"
+        else notok "$cell $corner: $kind: $f of $n disagree: $(grep -E "^FAIL $kind " "$clean" | head -n 2 | tr -s ' ' | tr '\n' ';')"; fi
     done
-    [ "$1" -eq 0 ] && ok "$cell $corner: the bench passes the built Liberty" || bad "$cell $corner: the bench fails the built Liberty (exit $1)"
+    [ "$1" -eq 0 ] && ok "$cell $corner: the bench passes the built Liberty" || notok "$cell $corner: the bench fails the built Liberty (exit $1)"
 }
-slow=$(tclsh scripts/spec.tcl slow) || { bad "no slow corner in the spec"; exit 1; }
+slow=$(tclsh scripts/spec.tcl slow) || { notok "no slow corner in the spec"; exit 1; }
 
 for cell in $cells; do
     lib=${BENCH_LIB:-$LIBREF/lib/${libname}__$corner.lib}
     net=${BENCH_NETLIST:-$LIBREF/spice/$cell.pex.spice}
     ref=${BENCH_REF:-views/lib/${libname}__$corner.lib}
-    for f in "$lib" "$net" "$ref"; do [ -f "$f" ] || bad "$cell: missing $f"; done
+    for f in "$lib" "$net" "$ref"; do [ -f "$f" ] || notok "$cell: missing $f"; done
     [ -f "$lib" ] && [ -f "$net" ] || continue
 
     # The undamaged Liberty: every entry type agrees.
     clean=$T/$cell.clean.txt
     run "$cell.clean" "$lib" "$([ -f "$ref" ] && echo "$ref")"; rc=$?
-    if [ $rc -ge 2 ]; then bad "$cell: the bench did not run (exit $rc): $(tail -n 3 "$T/$cell.clean.err" | tr '\n' ' ')"; continue; fi
+    if [ $rc -ge 2 ]; then notok "$cell: the bench did not run (exit $rc): $(tail -n 3 "$T/$cell.clean.err" | tr '\n' ' ')"; continue; fi
     agrees $rc
 
     # Damaged copies, each must be caught by the entry type it breaks.
@@ -77,7 +75,7 @@ for cell in $cells; do
     damaged() {
         local name=$1 kind=$2 what=$3; shift 3
         if $DAMAGE "$lib" "$d.$name.lib" "$cell" "$@" 2>"$T/$name.damage.err"; then caught "$name" "$kind" "$what" "$d.$name.lib"
-        else bad "$cell: could not make the copy with $what: $(head -n 1 "$T/$name.damage.err")"; fi
+        else notok "$cell: could not make the copy with $what: $(head -n 1 "$T/$name.damage.err")"; fi
     }
     damaged halved cell_rise "a cell_rise table halved" scale-table "$out1" timing 0 cell_rise 0.5
     damaged swapped "cell_(rise|fall)" "cell_rise and cell_fall swapped" swap-tables "$out1" timing 0 cell_rise cell_fall
@@ -87,7 +85,7 @@ for cell in $cells; do
         lib0=$lib; lib=$d.power1.lib
         damaged power "(rise|fall)_power" "internal power doubled" scale-table "$out1" internal_power 0 fall_power 2
         lib=$lib0
-    else bad "$cell: could not make the copy with internal power doubled: $(head -n 1 "$T/power.damage.err")"; fi
+    else notok "$cell: could not make the copy with internal power doubled: $(head -n 1 "$T/power.damage.err")"; fi
     damaged leak cell_leakage "cell_leakage_power doubled" scale-attr - cell_leakage_power 2
     damaged leakstate leakage_power "one state's leakage doubled" scale-leakage 0 2
     damaged maxcap max_capacitance "max_capacitance replaced by the smallest load index" maxcap-min-index "$out1"
@@ -99,35 +97,35 @@ for cell in $cells; do
             set-attr "$out1" max_capacitance "$over"
         r=$(grep -E "^(PASS|FAIL) max_capacitance +$out1 <= ceiling" "$T/overceil.txt")
         grep -q '^FAIL' <<<"$r" && ok "$cell: the ceiling check itself fails max_capacitance $over ($(tr -s ' ' <<<"$r" | cut -d' ' -f3-))" \
-            || bad "$cell: the ceiling check passes max_capacitance $over: $r"
+            || notok "$cell: the ceiling check passes max_capacitance $over: $r"
     fi
 
     # The slow corner: the built Liberty agrees; max_capacitance written as the spec's ceiling on every
     # output, or 15 % high on the first, is caught; 5 % high passes (the transition limit is 10 %).
     slib=${BENCH_SLOW_LIB:-$LIBREF/lib/${libname}__$slow.lib}
-    if [ ! -f "$slib" ]; then bad "$cell: missing $slib"
-    elif [ -z "$ceiling" ]; then bad "$cell: the spec has no limits max_capacitance_x$drive"
+    if [ ! -f "$slib" ]; then notok "$cell: missing $slib"
+    elif [ -z "$ceiling" ]; then notok "$cell: the spec has no limits max_capacitance_x$drive"
     else
         corner0=$corner lib0=$lib
         corner=$slow lib=$slib clean=$T/$cell.$slow.clean.txt
         run "$cell.$slow.clean" "$lib"; rc=$?
-        if [ $rc -ge 2 ]; then bad "$cell: the bench did not run at $slow (exit $rc): $(tail -n 3 "$T/$cell.$slow.clean.err" | tr '\n' ' ')"
+        if [ $rc -ge 2 ]; then notok "$cell: the bench did not run at $slow (exit $rc): $(tail -n 3 "$T/$cell.$slow.clean.err" | tr '\n' ' ')"
         else
             agrees $rc
             outs=$(grep -E '^(PASS|FAIL) max_capacitance ' "$clean" | awk '{print $3}' | sort -u)
             cp "$lib" "$d.$slow.ceiling.lib"
             for o in $outs; do
                 $DAMAGE "$d.$slow.ceiling.lib" "$d.$slow.ceiling.lib" "$cell" set-attr "$o" max_capacitance "$ceiling" \
-                    2>>"$T/ceiling.damage.err" || bad "$cell: could not write the ceiling on $o: $(head -n 1 "$T/ceiling.damage.err")"
+                    2>>"$T/ceiling.damage.err" || notok "$cell: could not write the ceiling on $o: $(head -n 1 "$T/ceiling.damage.err")"
             done
             caught "$slow.ceiling" max_capacitance "max_capacitance written as the ceiling $ceiling on $(echo $outs) at $slow" \
                 "$d.$slow.ceiling.lib"
             mc=$(sed -n "/pin (\"$out1\")/,/max_capacitance/s/.*max_capacitance : *\([-+0-9.eE]*\).*/\1/p" "$lib" | head -n 1)
             for k in 1.15 1.05; do
                 v=$(awk -v m="$mc" -v k="$k" 'BEGIN { printf "%.7g", m * k }')
-                awk -v v="$v" -v c="$ceiling" 'BEGIN { exit !(v < c) }' || bad "$cell: $out1 max_capacitance x$k ($v) is not below the ceiling $ceiling"
+                awk -v v="$v" -v c="$ceiling" 'BEGIN { exit !(v < c) }' || notok "$cell: $out1 max_capacitance x$k ($v) is not below the ceiling $ceiling"
                 if ! $DAMAGE "$lib" "$d.$slow.maxcap$k.lib" "$cell" set-attr "$out1" max_capacitance "$v" 2>"$T/maxcap$k.damage.err"; then
-                    bad "$cell: could not make the copy with max_capacitance x$k: $(head -n 1 "$T/maxcap$k.damage.err")"; continue
+                    notok "$cell: could not make the copy with max_capacitance x$k: $(head -n 1 "$T/maxcap$k.damage.err")"; continue
                 fi
                 if [ "$k" = 1.15 ]; then
                     caught "$slow.maxcap$k" max_capacitance "$out1 max_capacitance x$k ($mc -> $v pF) at $slow" "$d.$slow.maxcap$k.lib"
@@ -135,7 +133,7 @@ for cell in $cells; do
                     run "$slow.maxcap$k" "$d.$slow.maxcap$k.lib"
                     r=$(grep -E "^(PASS|FAIL) max_capacitance +$out1 slew at max load" "$T/$slow.maxcap$k.txt")
                     grep -q '^PASS' <<<"$r" && ok "$cell: $out1 max_capacitance x$k ($mc -> $v pF) at $slow passes ($(tr -s ' ' <<<"$r" | cut -d' ' -f8-11))" \
-                        || bad "$cell: $out1 max_capacitance x$k at $slow fails: $(tr -s ' ' <<<"$r")"
+                        || notok "$cell: $out1 max_capacitance x$k at $slow fails: $(tr -s ' ' <<<"$r")"
                 fi
             done
         fi
@@ -147,25 +145,25 @@ for cell in $cells; do
     resim=$(grep -E '^(PASS|FAIL) resim ' "$T/$cell.clean.txt")
     if [ -n "$resim" ] && ! grep -q '^FAIL resim' <<<"$resim"; then
         ok "$cell $corner: the worst arc re-simulates within the resim tolerance ($(tr -s ' ' <<<"$resim" | cut -d' ' -f3-9 | tr '\n' ';'))"
-    else bad "$cell $corner: resim: $(tr -s ' ' <<<"$resim" | tr '\n' ';')"; fi
+    else notok "$cell $corner: resim: $(tr -s ' ' <<<"$resim" | tr '\n' ';')"; fi
     # the last resim figure (its second point), set 6 % and 4 % off the bench's own value in a copy
     line=$(grep -E '^(PASS|FAIL) resim ' "$T/$cell.clean.txt" | tail -n 1)
     read -r rpin rgroup rpos <<<"$(sed -E 's/.* cell_rise ([A-Za-z0-9_]+) timing#([0-9]+) \(([0-9]+,[0-9]+)\).*/\1 \2 \3/' <<<"$line")"
     sim=$(grep -oE 'sim=[-+0-9.e]+' <<<"$line" | cut -d= -f2)
-    if [ -z "$sim" ] || [ -z "$rpos" ]; then bad "$cell: no resim figure to damage"; continue; fi
+    if [ -z "$sim" ] || [ -z "$rpos" ]; then notok "$cell: no resim figure to damage"; continue; fi
     for off in 1.06 0.94 1.04 0.96; do
         v=$(awk -v s="$sim" -v k="$off" 'BEGIN{printf "%.9g", s*k}')
         big=$(awk -v s="$sim" -v k="$off" -v a="$(tclsh scripts/spec.tcl tolerance resim_abs_ns)" 'BEGIN{d=s*k-s; if (d<0) d=-d; print (d>a)}')
-        [ "$big" = 1 ] || bad "$cell: $off off the resim figure is not more than the absolute limit"
+        [ "$big" = 1 ] || notok "$cell: $off off the resim figure is not more than the absolute limit"
         $DAMAGE "$ref" "$d.resim$off.lib" "$cell" set-value "$rpin" timing "$rgroup" cell_rise ${rpos/,/ } "$v" 2>"$T/resim.damage.err" \
-            || { bad "$cell: could not make the resim copy x$off: $(head -n 1 "$T/resim.damage.err")"; continue; }
+            || { notok "$cell: could not make the resim copy x$off: $(head -n 1 "$T/resim.damage.err")"; continue; }
         run "resim$off" "$lib" "$d.resim$off.lib"
         r=$(grep -E "^(PASS|FAIL) resim +cell_rise $rpin timing#$rgroup \($rpos\)" "$T/resim$off.txt")
         case $off in
             1.06|0.94) grep -q '^FAIL' <<<"$r" && ok "$cell: a resim figure x$off fails the regression ($(tr -s ' ' <<<"$r" | cut -d' ' -f4-8))" \
-                                            || bad "$cell: a resim figure x$off passes: $r" ;;
+                                            || notok "$cell: a resim figure x$off passes: $r" ;;
             *)         grep -q '^PASS' <<<"$r" && ok "$cell: a resim figure x$off passes the regression ($(tr -s ' ' <<<"$r" | cut -d' ' -f4-8))" \
-                                            || bad "$cell: a resim figure x$off fails: $r" ;;
+                                            || notok "$cell: a resim figure x$off fails: $r" ;;
         esac
     done
 done

@@ -9,9 +9,7 @@ LIBREF=$BUILD/libs.ref/vadda
 T=$BUILD/tests/60_sim
 rm -rf "$T" && mkdir -p "$T"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
-failed=0
-ok() { echo "ok - $*"; }
-notok() { echo "not ok - $*"; failed=1; }
+source "$ROOT/tests/lib.sh"
 
 cells=$(make -s --no-print-directory -C "$ROOT" sim-cells)
 typical=$(tclsh scripts/spec.tcl typical)
@@ -106,4 +104,4 @@ for cell in $cells; do
     fi
 done
 [ -n "$cells" ] || notok "no cells from make sim-cells"
-exit $failed
+exit $((fails > 0))

@@ -12,9 +12,7 @@ LIBREF=$BUILD/libs.ref/vadda
 FIG=$BUILD/signoff/figures
 T=$BUILD/tests/61_figures
 rm -rf "$T" && mkdir -p "$T"
-failed=0
-ok() { echo "ok - $*"; }
-notok() { echo "not ok - $*"; failed=1; }
+source "$ROOT/tests/lib.sh"
 edit() { tclsh tests/cases/figures/edit_figures.tcl "$@"; }
 cases() { grep -v '^#' "$1" | grep -v '^[[:space:]]*$'; }
 
@@ -106,7 +104,7 @@ for cell in $cells; do
 
     # the bench: the kit peer measured here agrees with the kit Liberty at the same point
     tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/fig/kit/$peer.tcl" -dir "$R/liberty" | tee "$R/bench.out"
-    [ "${PIPESTATUS[0]}" -eq 0 ] || failed=1
+    [ "${PIPESTATUS[0]}" -eq 0 ] || fails=$((fails + 1))
     while IFS=';' read -r family factor; do
         what=$(edit scale "$R/fig/kit/$peer.tcl" "$R/damaged.tcl" "$family" "$factor")
         if tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/damaged.tcl" -dir "$R/liberty_damaged" >/dev/null 2>&1; then
@@ -135,7 +133,7 @@ for cell in $cells; do
     own_rel=$(tclsh scripts/spec.tcl tolerance figures_liberty_rel)
     tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/fig/$cell.tcl" -dir "$R/own" \
         -lib "$own_lib" -tol figures_liberty_rel | tee "$R/own.out"
-    [ "${PIPESTATUS[0]}" -eq 0 ] || failed=1
+    [ "${PIPESTATUS[0]}" -eq 0 ] || fails=$((fails + 1))
     while IFS=';' read -r family shift passes; do
         rel=$(echo "puts [expr {$shift * $own_rel}]" | tclsh)
         what=$(edit setrel "$R/fig/$cell.tcl" "$R/own/liberty.tcl" "$R/own_shifted.tcl" "$family" "$rel")
@@ -149,4 +147,4 @@ for cell in $cells; do
     done < <(cases tests/cases/figures/bench_limit.txt)
 done
 [ -n "$cells" ] || notok "no cells from make figure-cells"
-exit $failed
+exit $((fails > 0))

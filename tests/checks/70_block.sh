@@ -4,9 +4,7 @@
 # that each gate must catch. The flow itself runs in `make block`, not here.
 cd "$ROOT" || exit 1
 T=$BUILD/tests/70_block; rm -rf "$T"; mkdir -p "$T"
-fails=0
-ok()  { echo "ok - $*"; }
-bad() { echo "not ok - $*"; fails=$((fails+1)); }
+source "$ROOT/tests/lib.sh"
 CHECK="tclsh block/scripts/check_block.tcl"
 SIGNOFF="tclsh block/scripts/signoff.tcl"
 CASES=tests/cases/block
@@ -19,27 +17,27 @@ pass_on() {
     local out rc; out=$("$@" 2>&1); rc=$?
     grep -E '^(ok|not ok) - ' <<<"$out"
     fails=$((fails + $(grep -c '^not ok - ' <<<"$out")))
-    if [ $rc -ne 0 ] && ! grep -q '^not ok - ' <<<"$out"; then bad "$*: exit $rc: $(tail -n 3 <<<"$out")"; fi
+    if [ $rc -ne 0 ] && ! grep -q '^not ok - ' <<<"$out"; then notok "$*: exit $rc: $(tail -n 3 <<<"$out")"; fi
 }
 # a gate run on a damaged copy must say `not ok`
 caught() {
     local what=$1; shift
     local out; out=$("$@" 2>&1)
     if grep -q '^not ok - ' <<<"$out"; then ok "damaged: $what is caught ($(grep -m1 '^not ok - ' <<<"$out" | cut -c10-))"
-    else bad "damaged: $what passed the gate: $(tail -n 3 <<<"$out")"; fi
+    else notok "damaged: $what passed the gate: $(tail -n 3 <<<"$out")"; fi
 }
 # and its undamaged control must pass
 passes() {
     local what=$1; shift
     local out; out=$("$@" 2>&1)
     if grep -q '^ok - ' <<<"$out" && ! grep -q '^not ok - ' <<<"$out"; then ok "control: $what passes"
-    else bad "control: $what fails: $(tail -n 3 <<<"$out")"; fi
+    else notok "control: $what fails: $(tail -n 3 <<<"$out")"; fi
 }
 
 # 1. every gate of both variants on the built outputs
 for v in $VARIANTS; do
     if [ -f "$(run_dir $v)/signoff.done" ]; then pass_on $CHECK all $v
-    else bad "$v: no sign-off in $(run_dir $v) (run make block)"; fi
+    else notok "$v: no sign-off in $(run_dir $v) (run make block)"; fi
 done
 
 # 2. quick re-runs on the built outputs: simulation of both netlists, LVS, transistor count
@@ -135,7 +133,7 @@ if [ -f "$F/6_final.gds" ]; then
     out=$($CHECK sta_kitref $v $typ "$W/sta_kitref_kittables.txt" "$R/mul4x4_csa.sdc" 2>&1)
     if grep -q '^not ok - .*timed sky130_fd_sc_hd__fa_1 .* with the tables of' <<<"$out"; then
         ok "damaged: fa_1 timed with the kit's tables under the right read order is caught by the table check"
-    else bad "damaged: fa_1 timed with the kit's tables passed the table check: $(grep 'with the tables of' <<<"$out")"; fi
+    else notok "damaged: fa_1 timed with the kit's tables passed the table check: $(grep 'with the tables of' <<<"$out")"; fi
     grep -v '^delay B SUM ' "$R/signoff/liberty_fa_$typ.txt" > "$W/liberty_fa_missing.txt"
     caught "Liberty comparison without the B->SUM delay" $CHECK liberty_fa $v $typ "$W/liberty_fa_missing.txt"
     other_load=$(tclsh scripts/spec.tcl bench loads | awk '{print $2}')
@@ -155,13 +153,13 @@ fi
 if [ -f "$BUILD/block/kit/signoff.done" ] && [ -f "$BUILD/block/vadda/signoff.done" ]; then
     if tclsh block/scripts/write_report.tcl "$T/block_4x4.md" 2>"$T/report.err"; then
         if cmp -s "$T/block_4x4.md" reports/block_4x4.md; then ok "reports/block_4x4.md equals the report regenerated from the sign-off results"
-        else bad "reports/block_4x4.md differs from the regenerated report (make block-report): $(diff reports/block_4x4.md "$T/block_4x4.md" | head -n 6 | tr '\n' ' ')"; fi
+        else notok "reports/block_4x4.md differs from the regenerated report (make block-report): $(diff reports/block_4x4.md "$T/block_4x4.md" | head -n 6 | tr '\n' ' ')"; fi
         sed -E '0,/\| [0-9]+\.[0-9]{3} ns/s//| 9.999 ns/' reports/block_4x4.md > "$T/report_changed.md" 2>/dev/null
-        cmp -s "$T/block_4x4.md" "$T/report_changed.md" && bad "damaged: a changed delay in the report is not seen" \
+        cmp -s "$T/block_4x4.md" "$T/report_changed.md" && notok "damaged: a changed delay in the report is not seen" \
             || ok "damaged: a changed delay in the report is caught"
-    else bad "write_report.tcl failed: $(cat "$T/report.err")"; fi
+    else notok "write_report.tcl failed: $(cat "$T/report.err")"; fi
 else
-    bad "no report: both variants must be signed off (make block)"
+    notok "no report: both variants must be signed off (make block)"
 fi
 
 exit $((fails > 0))
