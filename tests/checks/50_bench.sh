@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # The independent bench (bench/): at the typical corner every Liberty entry type of every cell agrees
-# with the bench's own simulation; damaged copies of the Liberty, made here, are each caught; the
-# worst arc re-simulates within the spec's resim tolerance of the committed Liberty, a copy 6 % off
-# fails it and one 4 % off passes. At the slow corner, where the tables reach max_transition far below
-# the spec's max_capacitance ceiling, every entry agrees too, a copy with the ceiling written as
-# max_capacitance is caught, and so is one with max_capacitance 15 % high (one 5 % high passes).
+# with the bench's own simulation; damaged copies of the Liberty, made here, are each caught; for each
+# entry type held to a relative limit, one figure set to the bench's own value x (1 +- 1.1 limit) fails
+# and x (1 +- 0.9 limit) passes; the worst arc re-simulates within the spec's resim tolerance of the
+# committed Liberty, a copy 6 % off fails it and one 4 % off passes. At the slow corner, where the
+# tables reach max_transition far below the spec's max_capacitance ceiling, every entry agrees too, a
+# copy with the ceiling written as max_capacitance is caught, and so is one with max_capacitance 15 %
+# high (one 5 % high passes).
 # A max_capacitance 0.1 % above the ceiling (at the typical corner) fails the ceiling check itself.
 # BENCH_CELLS, BENCH_LIB, BENCH_NETLIST, BENCH_REF override the cell list and files (to try the bench on
 # another cell); the defaults are the build tree's. One ngspice at a time (the runner runs two scripts at
@@ -99,6 +101,68 @@ for cell in $cells; do
         grep -q '^FAIL' <<<"$r" && ok "$cell: the ceiling check itself fails max_capacitance $over ($(tr -s ' ' <<<"$r" | cut -d' ' -f3-))" \
             || notok "$cell: the ceiling check passes max_capacitance $over: $r"
     fi
+
+    # Each relative limit, on each side: for every entry type held to one, the figure with the largest
+    # simulated value (where the relative limit governs, not the absolute floor) is set in a copy to the
+    # bench's own value x (1 +- 1.1 rel), which must fail that figure and no other, and x (1 +- 0.9 rel),
+    # on which the whole bench passes. Figure, position and value come from the clean report, rel and abs
+    # from bench/tolerances.tcl. None of the edits changes a deck: the cases re-run no simulation.
+    cache=$WORK/bench/${cell}_$corner/cache
+    ndecks=$(ls "$cache" | wc -l)
+    nfail0=$(grep -c '^FAIL' "$clean")
+    for kind in cell_rise cell_fall rise_transition fall_transition rise_power fall_power \
+                rise_capacitance fall_capacitance capacitance leakage_power cell_leakage; do
+        case $kind in
+            leakage_power|cell_leakage) class=leakage ;; cell_*) class=delay ;; *_transition) class=transition ;;
+            *_power) class=power ;; *capacitance) class=capacitance ;;
+        esac
+        read -r rel abs <<<"$(echo "source bench/tolerances.tcl; puts \"[dict get \$tol $class rel] [dict get \$tol $class abs]\"" | tclsh)"
+        line=$(grep -E "^(PASS|FAIL) $kind " "$clean" \
+               | awk '{ match($0, /sim=[-+0-9.e]+/); s = substr($0, RSTART + 4, RLENGTH - 4) + 0; if (!n++ || s > m) { m = s; w = $0 } } END { print w }')
+        what=$(sed -E 's/^(PASS|FAIL) +[a-z_]+ +(.*[^ ]) +lib=.*/\2/' <<<"$line")
+        sim=$(grep -oE 'sim=[-+0-9.e]+' <<<"$line" | cut -d= -f2)
+        limit=$(grep -oE 'limit=[-+0-9.e]+' <<<"$line" | cut -d= -f2)
+        if [ -z "$sim" ] || [ -z "$rel" ]; then notok "$cell: no $kind figure (or $class limit) for the limit cases"; continue; fi
+        # the report's limit is rel * sim (to its 4 printed digits), at least the absolute floor
+        if ! awk -v s="$sim" -v r="$rel" -v a="$abs" -v l="$limit" 'BEGIN { exit !(r * s >= a && (l - r * s) ^ 2 <= (1e-3 * r * s) ^ 2) }'; then
+            notok "$cell: at $kind $what the relative limit does not govern (sim $sim, rel $rel, abs $abs, limit $limit)"; continue
+        fi
+        case $kind in
+            leakage_power)       op=(set-leakage "${what#when }") ;;
+            cell_leakage)        op=(set-attr - cell_leakage_power) ;;
+            cell_*|*_transition) op=($(sed -E "s/^([A-Za-z0-9_]+)<-[A-Za-z0-9_]+\/[a-z]+#([0-9]+) \(([0-9]+),([0-9]+)\)$/set-value \1 timing \2 $kind \3 \4/" <<<"$what")) ;;
+            *_power)             op=($(sed -E "s/^([A-Za-z0-9_]+)<-([A-Za-z0-9_]+) \(([0-9]+),([0-9]+)\)$/set-value \1 internal_power \2 $kind \3 \4/" <<<"$what")) ;;
+            *)                   op=(set-attr "$what" "$kind") ;;
+        esac
+        [ "${op[0]}" = set-value ] && [ ${#op[@]} -ne 7 ] && { notok "$cell: cannot place $kind $what in the Liberty"; continue; }
+        prefix=$(printf ' %-16s %-34s lib=' "$kind" "$what")
+        for m in 1.1 -1.1 0.9 -0.9; do
+            f=$(awk -v r="$rel" -v m="$m" 'BEGIN { printf "%.6g", 1 + m * r }')
+            v=$(awk -v s="$sim" -v f="$f" 'BEGIN { printf "%.9g", s * f }')
+            name=lim.$kind.$f
+            if ! $DAMAGE "$lib" "$d.$name.lib" "$cell" "${op[@]}" "$v" 2>"$T/$name.damage.err"; then
+                notok "$cell: could not write $kind $what = $v: $(head -n 1 "$T/$name.damage.err")"; continue
+            fi
+            run "$name" "$d.$name.lib"; rc=$?
+            r=$(grep -F -- "$prefix" "$T/$name.txt")
+            libv=$(grep -oE 'lib=[-+0-9.e]+' <<<"$r" | cut -d= -f2)
+            nfail=$(grep -c '^FAIL' "$T/$name.txt")
+            said="$kind $what: sim $sim x $f = $v ($(grep -oE 'dev=[^ ]+ limit=[^ ]+' <<<"$r"))"
+            if [ -z "$libv" ] || ! awk -v a="$libv" -v b="$v" 'BEGIN { exit !((a - b) ^ 2 <= (1e-5 * b) ^ 2) }'; then
+                notok "$cell: $kind $what: the bench did not read the written $v (exit $rc; $(tr -s ' ' <<<"$r"))"
+            elif [ "${m#-}" = 1.1 ]; then
+                [ $rc -eq 1 ] && [ "${r%% *}" = FAIL ] && [ "$nfail" -eq $((nfail0 + 1)) ] \
+                    && ok "$cell: $said fails that figure alone" \
+                    || notok "$cell: $said is not caught alone (exit $rc, $nfail failures: $(grep '^FAIL' "$T/$name.txt" | head -n 2 | tr -s ' ' | tr '\n' ';'))"
+            else
+                [ $rc -eq 0 ] && [ "${r%% *}" = PASS ] && ok "$cell: $said passes (the bench passes)" \
+                    || notok "$cell: $said fails (exit $rc: $(grep '^FAIL' "$T/$name.txt" | head -n 2 | tr -s ' ' | tr '\n' ';'))"
+            fi
+        done
+    done
+    ndecks1=$(ls "$cache" | wc -l)
+    [ "$ndecks1" -eq "$ndecks" ] && ok "$cell: the limit cases re-ran no deck (the cache holds $ndecks1 before and after)" \
+        || notok "$cell: the limit cases ran $((ndecks1 - ndecks)) decks (value edits should re-run none)"
 
     # The slow corner: the built Liberty agrees; max_capacitance written as the spec's ceiling on every
     # output, or 15 % high on the first, is caught; 5 % high passes (the transition limit is 10 %).

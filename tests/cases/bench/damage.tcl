@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Writes a damaged copy of a Liberty file for the bench's test (text edits, the rest kept byte for byte).
 #   tclsh damage.tcl IN OUT CELL OP ARGS...
-# OP (N counts a pin's timing or internal_power groups from 0; I J are 1-based table positions):
+# OP (N counts a pin's timing or internal_power groups from 0, or names a related pin whose only group of
+# that kind it is; I J are 1-based table positions):
 #   scale-table PIN GROUP N TABLE FACTOR   multiply every value of TABLE (cell_rise, rise_power, ...)
 #   set-value PIN GROUP N TABLE I J VALUE  write one table value
 #   swap-tables PIN GROUP N TABLE1 TABLE2  exchange two tables' values
@@ -9,6 +10,7 @@
 #   scale-attr PIN ATTR FACTOR             a pin's simple attribute; PIN "-" for the cell's own
 #   set-attr PIN ATTR VALUE                write a pin's simple attribute; PIN "-" for the cell's own
 #   scale-leakage K FACTOR                 the value of the cell's K-th leakage_power group (from 0)
+#   set-leakage WHEN VALUE                 write the value of the leakage_power group with that `when`
 #   maxcap-min-index PIN                   max_capacitance := the smallest load index of PIN's tables
 lassign $argv in out cell op
 set args [lrange $argv 4 end]
@@ -43,9 +45,20 @@ proc replace_span {a b new} { set ::text [string replace $::text $a $b $new] }
 
 lassign [group [hdr cell $cell] 0 [string length $text]] c0 c1
 proc pin_span {pin} { group [hdr pin $pin] $::c0 $::c1 }
+# N as a number, or the index of the only group of kind in p0..p1 whose related_pin is N
+proc group_index {kind n p0 p1} {
+    if {[string is integer -strict $n]} { return $n }
+    set found {}
+    for {set k 0} {![catch {group [hdr $kind ""] [expr {$p0 + 1}] $p1 $k} g]} {incr k} {
+        set body [string range $::text {*}[lrange $g 0 1]]
+        if {[regexp "\\mrelated_pin\\s*:\\s*\"?$n\"?\\s*;" $body]} { lappend found $k }
+    }
+    if {[llength $found] != 1} { error "damage: [llength $found] $kind groups with related_pin $n" }
+    return [lindex $found 0]
+}
 proc table_span {pin kind n table} {
     lassign [pin_span $pin] p0 p1
-    lassign [group [hdr $kind ""] [expr {$p0 + 1}] $p1 $n] g0 g1
+    lassign [group [hdr $kind ""] [expr {$p0 + 1}] $p1 [group_index $kind $n $p0 $p1]] g0 g1
     return [group [hdr $table ""] [expr {$g0 + 1}] $g1]
 }
 # values ( "a, b", "c, d" ) inside a table group -> {start end} of the parenthesised text
@@ -121,6 +134,20 @@ switch -- $op {
         lassign [group [hdr leakage_power ""] [expr {$c0 + 1}] $c1 $n] l0 l1
         regexp -start $l0 -indices {\mvalue\s*:\s*([-+0-9.eE]+)} $text -> v
         replace_span {*}$v [times $factor [string range $text {*}$v]]
+    }
+    set-leakage {
+        lassign $args when value
+        set found {}
+        for {set k 0} {![catch {group [hdr leakage_power ""] [expr {$c0 + 1}] $c1 $k} g]} {incr k} {
+            lassign $g l0 l1
+            set body [string range $text $l0 $l1]
+            if {[regexp {\mwhen\s*:\s*"?([^";]*)"?\s*;} $body -> w] && [string trim $w] eq $when
+                && [regexp -indices {\mvalue\s*:\s*([-+0-9.eE]+)} $body -> v]} {
+                lappend found [list [expr {$l0 + [lindex $v 0]}] [expr {$l0 + [lindex $v 1]}]]
+            }
+        }
+        if {[llength $found] != 1} { error "damage: [llength $found] leakage_power groups when $when" }
+        replace_span {*}[lindex $found 0] [format %.10g $value]
     }
     maxcap-min-index {
         lassign $args pin
