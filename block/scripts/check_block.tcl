@@ -208,13 +208,7 @@ proc sta_kitref {variant corner file sdc_file} {
 proc liberty_fa {variant corner file} {
     set fa [dict get $::variants $variant fa_cell]
     set d [results $file]
-    set pins {}
-    foreach f [lsort [glob -nocomplain $::root/cells/*/function.tcl]] {
-        set i [interp create]; $i eval [list source $f]; set cell [$i eval {set cell}]; interp delete $i
-        if {[dict exists $cell kit_peer] && [dict get $cell kit_peer] eq $fa} {
-            set pins [list [dict get $cell inputs] [dict get $cell outputs]]; break
-        }
-    }
+    set pins [peer_pins $::root $fa]
     lassign $pins inputs outputs
     set point [lindex [dict get [dict merge {point {{}}} $d] point] 0]
     set want [list [dict get $::spec bench input_slew] [lindex [dict get $::spec bench loads] 0]]

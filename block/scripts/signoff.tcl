@@ -164,14 +164,8 @@ proc sta_kitref {odb sdc variant corner work out} {
 # `trans OUT KIT KITREF` (ns), `cin IN KIT KITREF` (pF).
 proc liberty_fa {variant corner work out} {
     set fa [kit_fa $variant]
-    # the pins: those of the Vadda cell measured beside this kit cell (its function.tcl's kit_peer)
-    set pins {}
-    foreach f [lsort [glob -nocomplain $::root/cells/*/function.tcl]] {
-        set i [interp create]; $i eval [list source $f]; set cell [$i eval {set cell}]; interp delete $i
-        if {[dict exists $cell kit_peer] && [dict get $cell kit_peer] eq $fa} {
-            set pins [list [dict get $cell inputs] [dict get $cell outputs]]; break
-        }
-    }
+    # the pins: those of the Vadda cell measured beside this kit cell
+    set pins [peer_pins $::root $fa]
     if {![llength $pins]} { error "no cells/*/function.tcl names $fa as its kit_peer" }
     lassign $pins inputs outputs
     set slew [dict get $::spec bench input_slew]
