@@ -49,7 +49,20 @@ of the same size; Liberty at tt_025C_1v80 and ss_100C_1v60 read by OpenSTA, re-s
 independent bench; the committed LEF and Liberty against the regenerated ones. Each check has damaged
 copies, made at test time, that must fail.
 
+## Liberty conventions
+- Delay at 50 %, transition 20-80 % (`slew_derate_from_library` 1), input ramps linear; tables on the
+  spec's 7x7 slew x load indices, worst over the side-input states of each timing sense (a non-unate
+  arc has one timing group per sense, as the kit's fa_1).
+- Internal power in pJ: supply energy over the edge less C_load x V^2 on a rising output, shared evenly
+  between outputs that switch on the same edge (the kit's Liberty takes 1/2 C V^2 off both edges
+  instead; the energy per cycle is the same).
+- Leakage from DC operating points at gmin 1e-15 (ngspice's default gmin dominates otherwise).
+- `max_capacitance` of an output is the spec's x1 ceiling, or less: the load at which the worst
+  transition in that pin's tables reaches `max_transition`.
+
 ## Notes
+- `make -j2` runs the two corners' characterizations side by side; `make test` takes about 13 minutes
+  with two jobs on two cores (21 minutes with one).
 - Measured figures are in `reports/`; goals not met are in `FIGURES-PENDING.md`.
 - The block comparison also times the kit's fa_1 re-characterized by Vadda's characterizer, because
   the kit's own Liberty and ours come from different characterizations (see `reports/block_4x4.md`).
