@@ -21,6 +21,16 @@ run_sim() {
     tclsh scripts/sim/run_sim.tcl -cell "$1" -corner "$2" -netlist "$3" -model "$4" -dir "$5" \
         -report "$5/report.md" >"$5/run.out" 2>&1
 }
+# caught WHAT cell corner netlist model dir: a damaged case the functional check must fail
+caught() {
+    local what=$1; shift
+    run_sim "$@"; local rc=$?
+    if [ $rc -eq 1 ] && grep -q "^RESULT FAIL" "$5/report.md"; then
+        ok "$what fails the check ($(tail -n 1 "$5/run.out"))"
+    else
+        notok "$what was not caught (exit $rc, $5/report.md)"
+    fi
+}
 # the count line run_sim writes when every state and toggle is right
 full_count() {
     echo "source cells/$1/function.tcl; set n [llength [dict get \$cell inputs]];
@@ -50,12 +60,7 @@ for cell in $cells; do
     d=$T/$cell/wrong_model
     mkdir -p "$d"
     if tclsh tests/cases/sim/wrong_model.tcl "$cell" "$model" "$d/$cell.v" 2>"$d/make.err"; then
-        run_sim "$cell" "$typical" "$pex" "$d/$cell.v" "$d/run"; rc=$?
-        if [ $rc -eq 1 ] && grep -q "^RESULT FAIL" "$d/run/report.md"; then
-            ok "$cell: a model with a wrong function fails the check ($(tail -n 1 "$d/run/run.out"))"
-        else
-            notok "$cell: a model with a wrong function was not caught (exit $rc, $d/run/report.md)"
-        fi
+        caught "$cell: a model with a wrong function" "$cell" "$typical" "$pex" "$d/$cell.v" "$d/run"
     else
         notok "$cell: could not write the wrong-function model: $(cat "$d/make.err")"
     fi
@@ -93,12 +98,7 @@ for cell in $cells; do
     if [ -n "$node" ] && grep -q "^CUT-DONE" "$d/cut.log" \
         && MAG=$d/$cell.mag OUT=$d/$cell.pex.spice EXTDIR=$d/ext $MAGIC scripts/magic/extract_pex.tcl </dev/null >"$d/ext.log" 2>&1 \
         && [ -s "$d/$cell.pex.spice" ]; then
-        run_sim "$cell" "$typical" "$d/$cell.pex.spice" "$model" "$d/run"; rc=$?
-        if [ $rc -eq 1 ] && grep -q "^RESULT FAIL" "$d/run/report.md"; then
-            ok "$cell: layout with inner node $node (drives $pin) cut fails the check ($(tail -n 1 "$d/run/run.out"))"
-        else
-            notok "$cell: layout with inner node $node (drives $pin) cut was not caught (exit $rc, $d/run/report.md)"
-        fi
+        caught "$cell: layout with inner node $node (drives $pin) cut" "$cell" "$typical" "$d/$cell.pex.spice" "$model" "$d/run"
     else
         notok "$cell: could not cut the inner node driving $pin ('$node' $(cat "$d/node.err"); $(grep CUT- "$d/cut.log"); logs in $d)"
     fi
