@@ -170,10 +170,22 @@ proc timeline {slew load} {
                         f0 $f0 f1 $f1 forg [expr {$f0 + $tf * (1.0 - $::thr(in_fall))}] fend $fend]
 }
 
+# ngspice's own step control: Gear integration (the trapezoidal rule rings in the flat tails, which
+# moves an energy integral), and charge and truncation tolerances tight enough for nodes of a few fF
+set sim_options "method=gear chgtol=1e-16 trtol=0.5"
+
+# the kit's models of the corner's process, narrowed to the template's devices ($MODELS_DIR, written
+# by mk/01_models.mk; the deck names its checksum, so new models re-run the decks)
+if {[info exists ::env(MODELS_DIR)]} { set models_dir $::env(MODELS_DIR) } \
+elseif {[info exists ::env(BUILD)]} { set models_dir [file join $::env(BUILD) models] } \
+else { puts stderr "bench: MODELS_DIR (or BUILD) is not set (the Makefile exports it)"; exit 2 }
+set models [file normalize [file join $models_dir [dict get $cdef process].spice]]
+if {![file exists $models]} { puts stderr "bench: models missing: $models (make models)"; exit 2 }
+set models_md5 [spice::file_md5 $models]
+
 proc deck_head {title} {
-    global cdef netpath netsum vdd
-    set kit $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice
-    return "* bench: $title\n* netlist $netpath md5 $netsum\n.lib $kit [dict get $cdef process]\n.include $netpath\n.temp [dict get $cdef temperature]\nVhi hi 0 $vdd\n"
+    global cdef netpath netsum vdd models models_md5
+    return "* bench: $title\n* netlist $netpath md5 $netsum\n* models md5 $models_md5\n.include $models\n.include $netpath\n.temp [dict get $cdef temperature]\n.option $::sim_options\nVhi hi 0 $vdd\n"
 }
 
 # Instance line for the cell: pins mapped to nodes.
@@ -189,7 +201,7 @@ proc tran_deck {title insts} {
     global vdd thr
     set text [deck_head $title]
     set meas ""
-    set tstop 0; set tstep 1.0
+    set tstop 0; set tstep 1.0; set saves {}
     foreach inst $insts {
         lassign $inst k out pin state slew load
         set tl [timeline $slew $load]
@@ -215,14 +227,16 @@ proc tran_deck {title insts} {
             # trapezoidal rule's step-to-step ringing of source currents, a few tenths of a microampere)
             append meas "meas tran m_${k}_${e}_it avg i(Vdd$k) from=[g [expr {$tend - 0.1 * ($tend - $t0)}]] to=[g $tend]\n"
             append meas "meas tran m_${k}_${e}_q integ i(Vin$k) from=[g $t0] to=[g $tend]\n"
+            # the charge the load takes, integrated on the same time points as the supply's
+            append meas "meas tran m_${k}_${e}_ql integ @cl$k\[i\] from=[g $t0] to=[g $tend]\n"
         }
         set tstop [expr {max($tstop, $fend)}]
-        # the longest step: a fiftieth of the input ramp, within 0.5 ps .. 50 ps (ngspice shortens it
-        # further where the waveforms bend); halving it moved no delay by more than 0.3 ps
-        set tstep [expr {min($tstep, max(0.5e-12, min(50e-12, [ramp [expr {$slew * $::t_unit}] rise] / 50.0)))}]
+        # the longest step: a twentieth of the settling window; ngspice shortens it where waveforms bend
+        set tstep [expr {min($tstep, ($rend - $r1) / 20.0)}]
+        lappend saves "@cl$k\[i\]"
     }
     set tstop [expr {$tstop + 2e-11}]
-    append text ".control\ntran [g $tstep] [g $tstop] 0 [g $tstep]\n$meas"
+    append text ".control\nsave all [join $saves]\ntran [g $tstep] [g $tstop] 0 [g $tstep]\n$meas"
     append text "let m_done = 1\nprint m_done\nquit\n.endc\n.end\n"
     return $text
 }
@@ -232,7 +246,7 @@ proc decode {res k e slew load} {
     global vdd thr derate
     set tl [timeline $slew $load]
     set t0 [dict get $tl ${e}0]; set tend [dict get $tl ${e}end]; set org [dict get $tl ${e}org]
-    foreach m {lb la e it q} {
+    foreach m {lb la e it q ql} {
         if {![dict exists $res m_${k}_${e}_$m]} { error "bench: measurement m_${k}_${e}_$m missing" }
         set v($m) [dict get $res m_${k}_${e}_$m]
     }
@@ -241,6 +255,7 @@ proc decode {res k e slew load} {
     set out [dict create in [expr {$e eq "r" ? "rise" : "fall"}] out none]
     # supply energy over the window (leakage over it is some 1e-7 pJ, not subtracted), the input's charge
     dict set out energy [expr {-$vdd * $v(e)}]
+    dict set out qload $v(ql)
     dict set out cin [expr {abs($v(q)) / $vdd}]
     if {abs($v(la) - ($after ? $vdd : 0.0)) > 0.05 * $vdd} { dict set out unsettled "output at [g $v(la)] V" }
     if {$before == $after} { return $out }
@@ -306,13 +321,17 @@ proc behaviour {kk} {
 
 set allpairs {}
 foreach o $outputs { foreach pin $inputs { lappend allpairs [list $o $pin] } }
+# one deck per point and (output, input): ngspice's time per instance grows with the instances in a
+# deck (24 instances took 2.4 times as long as six decks of four)
 set decks [dict create]
 foreach pt $pts {
-    set deck {}
-    add_instances deck $allpairs $pt
-    set name "tran_[join [lmap x $pt {expr {$x + 1}}] _]"
-    dict set decks $name $deck
-    spice::submit $rundir $name [tran_deck "$cellname $corner point [ptname $pt]" $deck]
+    foreach pair $allpairs {
+        set deck {}
+        add_instances deck [list $pair] $pt
+        set name "tran_[join [lmap x $pt {expr {$x + 1}}] _]_[join $pair _]"
+        dict set decks $name $deck
+        spice::submit $rundir $name [tran_deck "$cellname $corner point [ptname $pt] $pair" $deck]
+    }
 }
 run_decks [dict keys $decks]
 
@@ -395,32 +414,35 @@ foreach o $outputs {
 }
 set later {}
 dict for {pt pairs} $extra {
-    set deck {}
-    add_instances deck [lsort -unique $pairs] $pt
-    set name "extra_[join [lmap x $pt {expr {$x + 1}}] _]"
-    dict set decks $name $deck
-    spice::submit $rundir $name [tran_deck "$cellname $corner rise/fall point [ptname $pt]" $deck]
-    lappend later $name
+    foreach pair [lsort -unique $pairs] {
+        set deck {}
+        add_instances deck [list $pair] $pt
+        set name "extra_[join [lmap x $pt {expr {$x + 1}}] _]_[join $pair _]"
+        dict set decks $name $deck
+        spice::submit $rundir $name [tran_deck "$cellname $corner rise/fall point [ptname $pt] $pair" $deck]
+        lappend later $name
+    }
 }
 
 # Max load: the largest slew into max_capacitance, every input in every side state that toggles the
 # output (the Liberty's transition tables are the worst over side states, so is the bench's figure).
-set mdeck {}
 foreach o $outputs {
     set maxcap [liberty::attr [liberty::pin $cell $o] max_capacitance ""]
     if {$maxcap eq ""} continue
-    foreach kk [lsort -integer [array names inst]] {
-        lassign $inst($kk) pt o2 pin s
-        if {$pt eq [lindex $pts 0] && $o2 eq $o && $beh($kk) in {positive negative}} {
-            lappend mdeck [list [incr k] $o $pin $s [lindex $axis($o,slew) end] $maxcap]
-            set maxinst($k) [list $o $pin $s]
+    foreach pin $inputs {
+        set mdeck {}
+        foreach kk [lsort -integer [array names inst]] {
+            lassign $inst($kk) pt o2 pin2 s
+            if {$pt eq [lindex $pts 0] && $o2 eq $o && $pin2 eq $pin && $beh($kk) in {positive negative}} {
+                lappend mdeck [list [incr k] $o $pin $s [lindex $axis($o,slew) end] $maxcap]
+                set maxinst($k) [list $o $pin $s]
+            }
         }
+        if {![llength $mdeck]} continue
+        dict set decks maxload_${o}_$pin $mdeck
+        spice::submit $rundir maxload_${o}_$pin [tran_deck "$cellname $corner max load $o $pin" $mdeck]
+        lappend later maxload_${o}_$pin
     }
-}
-if {[llength $mdeck]} {
-    dict set decks maxload $mdeck
-    spice::submit $rundir maxload [tran_deck "$cellname $corner max load" $mdeck]
-    lappend later maxload
 }
 
 # Leakage: every input state at a DC operating point, one supply source per instance. gmin is lowered
@@ -556,11 +578,11 @@ foreach o $outputs {
                     foreach e {r f} {
                         set d $meas($kk,$e)
                         if {[dict get $d out] ne $edge} continue
-                        # Internal energy: what the supply gives less what goes into the load, C*V^2 on a
-                        # rising output and nothing on a falling one (a power tool adds 1/2 C*V^2 per toggle:
-                        # the same per cycle). Shared evenly among the outputs that switch in the same event,
-                        # since a power tool adds each output's internal energy.
-                        set eint [expr {[dict get $d energy] - ($edge eq "rise" ? $load * $c_unit * $vdd * $vdd : 0.0)}]
+                        # Internal energy: what the supply gives less what goes into the load, V times the
+                        # load's charge (C*V^2) on a rising output and nothing on a falling one (a power tool
+                        # adds 1/2 C*V^2 per toggle: the same per cycle). Shared evenly among the outputs that
+                        # switch in the same event, since a power tool adds each output's internal energy.
+                        set eint [expr {[dict get $d energy] - ($edge eq "rise" ? $vdd * [dict get $d qload] : 0.0)}]
                         set nsw [llength [switching $pt $pin $s $e]]
                         lappend vals [expr {$eint / $e_unit / $nsw}]
                         lappend who "[state_name $s]/in_[dict get $d in]/[join [switching $pt $pin $s $e] +]"

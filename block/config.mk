@@ -24,7 +24,8 @@ export PRE_FLOORPLAN_TCL  = $(BLOCK_DIR)scripts/freeze.tcl
 export PRE_PDN_TCL        = $(BLOCK_DIR)scripts/unfreeze.tcl
 export POST_PDN_TCL       = $(BLOCK_DIR)scripts/freeze.tcl
 
-export NUM_CORES = 2
+# one core: make -j decides how many jobs run (mk/block.mk)
+export NUM_CORES = 1
 
 # the flow times with the kit's typical Liberty (platform LIB_FILES); Vadda views at the same corner
 TYPICAL := $(shell $(SPEC_GET) typical)

@@ -3,7 +3,7 @@
 #                       $(BUILD)/block/block_4x4.md, and every gate (block/scripts/check_block.tcl); the kit
 #                       variant is timed a second time with its fa_1 re-characterized (needs kitref-liberty)
 #   make block-report   copy the regenerated report to reports/block_4x4.md (to be committed)
-# The variants run one after the other, the flow on 2 cores (block/config.mk NUM_CORES).
+# Each flow and each tool runs on one core (block/config.mk NUM_CORES): make -j decides how many run.
 FLOW_HOME   ?= /opt/orfs/flow
 BLOCK_SRC   := $(ROOT)/block
 BLOCK_OUT   := $(BUILD)/block
@@ -67,7 +67,7 @@ $(BLOCK_OUT)/$(1)/signoff.done: $(BLOCK_OUT)/$(1)/flow.done $(BLOCK_SIGNOFF_INPU
 endef
 $(foreach v,$(BLOCK_VARIANTS),$(eval $(call BLOCK_VARIANT_RULES,$(v))))
 
-# the Vadda variant needs the cell's views, and runs after the kit variant (2 cores at a time)
-$(BLOCK_OUT)/vadda/flow.done: $(BLOCK_VADDA_VIEWS) | $(BLOCK_OUT)/kit/signoff.done
+# the Vadda variant needs the cell's views
+$(BLOCK_OUT)/vadda/flow.done: $(BLOCK_VADDA_VIEWS)
 $(BLOCK_OUT)/vadda/signoff.done: $(BLOCK_VADDA_VIEWS)
 $(BLOCK_OUT)/kit/signoff.done: $(BLOCK_KITREF_INPUTS)

@@ -16,7 +16,7 @@ CHAR_TYPICAL  := $(shell tclsh $(ROOT)/scripts/spec.tcl typical)
 CHAR_SPICEDIR ?= $(LIBREF)/spice
 CHAR_MAGDIR   ?=
 CHAR_LIBS     := $(CORNERS:%=$(LIBREF)/lib/$(CHAR_LIBNAME)__%.lib)
-CHAR_INPUTS   := $(ROOT)/spec/signoff.tcl $(wildcard $(ROOT)/scripts/char/*.tcl) \
+CHAR_INPUTS   := $(ROOT)/spec/signoff.tcl $(wildcard $(ROOT)/scripts/char/*.tcl) $(MODELS) \
 	$(CELLS:%=$(CHAR_SPICEDIR)/%.pex.spice) $(CELLS:%=$(ROOT)/cells/%/function.tcl) \
 	$(if $(CHAR_MAGDIR),$(CELLS:%=$(CHAR_MAGDIR)/%.mag),$(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).mag))
 CHAR_VERILOG  := $(CELLS:%=$(LIBREF)/verilog/%.v) $(LIBREF)/verilog/$(CHAR_LIBNAME).v
@@ -38,7 +38,7 @@ $(LIBREF)/lib/$(CHAR_LIBNAME)__%.lib: $(CHAR_INPUTS) | $(DEPS_STAMP)
 kitref-liberty: $(KITREF_LIBS)
 
 # run folder apart from the Vadda corners' ($(WORK)/char/<corner>), so both can run side by side
-$(BUILD)/kitref/lib/kitref__%.lib: $(ROOT)/spec/signoff.tcl $(wildcard $(ROOT)/scripts/char/*.tcl) \
+$(BUILD)/kitref/lib/kitref__%.lib: $(ROOT)/spec/signoff.tcl $(wildcard $(ROOT)/scripts/char/*.tcl) $(MODELS) \
 		$(BUILD)/kitref/$(KITREF_CHAR_CELL).pex.spice $(ROOT)/cells/$(KITREF_CHAR_LIKE)/function.tcl \
 		$(KITREF_CHAR_MAG)/$(KITREF_CHAR_CELL).mag | $(DEPS_STAMP)
 	tclsh $(ROOT)/scripts/char/characterize.tcl $* -cells $(KITREF_CHAR_CELL) -spicedir $(BUILD)/kitref \

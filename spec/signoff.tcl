@@ -56,3 +56,6 @@ dict set spec tolerance level_rel 0.10   ;# a settled output lies within this fr
 dict set spec tolerance report_rel 0.01  ;# a regenerated report's numbers against the committed report
 dict set spec tolerance kit_bench_rel 0.25 ;# the kit peer on this bench against the kit Liberty at the same point
 dict set spec tolerance figures_liberty_rel 0.05 ;# a cell on the figures bench against its own Liberty at the same point
+
+# the template's devices: the only FET models the simulations load (scripts/spice/models.tcl)
+dict set spec library devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}

@@ -65,7 +65,7 @@ proc klayout_drc {gds work out} {
     file delete $report
     run $work/klayout_drc.log klayout -b -r $::kit/libs.tech/klayout/drc/$::env(PDK)_mr.drc \
         -rd input=$pins -rd top_cell=$::top -rd report=$report \
-        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2
+        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
     if {![file exists $report]} { error "KLayout wrote no report $report" }
     if {[catch {exec $::env(PYTHON_EXE) $::here/count_lyrdb.py $report > $out 2>> $work/klayout_drc.log} err]} {
         error "count_lyrdb.py failed: $err"
@@ -151,7 +151,7 @@ proc sta {odb sdc variant corner work out {libs {}} {tag sta}} {
     set ::env(SPEF_OUT) $work/${tag}_$corner.spef
     set ::env(REPORT_OUT) $work/${tag}_$corner.rpt
     set ::env(STA_OUT) $out
-    run $work/${tag}_$corner.log openroad -exit -no_init -threads 2 $::here/sta_corner.tcl
+    run $work/${tag}_$corner.log openroad -exit -no_init -threads 1 $::here/sta_corner.tcl
 }
 proc sta_kitref {odb sdc variant corner work out} {
     sta $odb $sdc $variant $corner $work $out [kitref_liberty $variant $corner] sta_kitref
@@ -196,7 +196,7 @@ proc liberty_fa {variant corner work out} {
 
 proc openroad_script {script log args} {
     foreach {var value} $args { set ::env($var) $value }
-    run $log openroad -exit -no_init -threads 2 $script
+    run $log openroad -exit -no_init -threads 1 $script
 }
 
 proc all {variant} {

@@ -8,6 +8,7 @@
 # -library: the Liberty library name (default <spec library name>__<corner>).
 # -function_from: CELL takes its pins and functions from cells/OTHER/function.tcl, under its own
 # name (a kit cell characterized beside the Vadda cell of the same function).
+# Models: $MODELS_DIR/<process>.spice (default $BUILD/models, written by mk/01_models.mk).
 # The run folder (default $WORK/char/<corner>) gets a .spiceinit (one thread), one circuit per
 # cell, the control deck char.cir and ngspice's log; ONE ngspice session runs the whole corner.
 set here [file dirname [file normalize [info script]]]
@@ -20,7 +21,12 @@ proc fail {msg} { puts stderr "characterize: $msg"; exit 2 }
 set build [env_or BUILD [file join $root build]]
 set libref [env_or LIBREF [file join $build libs.ref vadda]]
 set work [env_or WORK [file join $build work]]
-set pdk_root [env_or PDK_ROOT /opt/pdk]
+set kit [file join [env_or PDK_ROOT /opt/pdk] [env_or PDK sky130A]]
+if {![file isdirectory [file join $kit libs.tech combined]]} {
+    fail "process kit not found: [file join $kit libs.tech combined] is missing (set PDK_ROOT and PDK)"
+}
+# the kit's models of each process, narrowed to the template's devices (mk/01_models.mk)
+set models_dir [env_or MODELS_DIR [file join $build models]]
 
 source [file join $root spec signoff.tcl]
 if {[llength $argv] < 1 || [llength $argv] % 2 == 0} {
@@ -32,6 +38,8 @@ if {![dict exists $spec corners $cname]} {
     fail "unknown corner '$cname': spec/signoff.tcl defines [join [dict keys [dict get $spec corners]] {, }]"
 }
 set corner [dict get $spec corners $cname]
+set models [file join $models_dir [dict get $corner process].spice]
+if {![file exists $models]} { fail "models missing: $models (make models)" }
 set opts [dict create -cells {} -spicedir [file join $libref spice] -magdir {} \
     -out [file join $libref lib [dict get $spec library name]__$cname.lib] -run [file join $work char $cname] \
     -library [dict get $spec library name]__$cname -function_from {}]
@@ -83,7 +91,7 @@ foreach c $cells {
         set netlist [file normalize [file join [dict get $opts -spicedir] $c.pex.spice]]
         if {![file exists $netlist]} { error "extracted netlist missing: $netlist" }
         set circuit [file join $run $c.cir]
-        deck::write_circuit $circuit $cell $netlist $corner $pdk_root
+        deck::write_circuit $circuit $cell $netlist $corner $models
         lappend control {*}[deck::cell_control $cell $circuit $spec $corner]
     } err]} { fail $err }
     dict set descr $c $cell
@@ -94,8 +102,10 @@ deck::write_control [file join $run char.cir] $control $cname
 set log [file join $run ngspice.log]
 set t0 [clock milliseconds]
 set ::env(OMP_NUM_THREADS) 1
-# one hour is a safety net only; a corner takes minutes
-set status [catch {exec sh -c "cd '$run' && exec timeout 3600 ngspice -b char.cir > ngspice.log 2>&1"} err]
+# a safety net only, from the count of transients: a transient takes some 0.05 s, the net allows 2 s
+set ntran [tcl::mathop::+ {*}[lmap c $cells {llength [deck::runs [dict get $descr $c]]}]]
+set ntran [expr {$ntran * [llength [dict get $spec index slew]] * [llength [dict get $spec index load]]}]
+set status [catch {exec sh -c "cd '$run' && exec timeout [expr {60 + 2 * $ntran}] ngspice -b char.cir > ngspice.log 2>&1"} err]
 set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
 if {[catch {set data [results::parse_log $log]} perr]} {
     fail "$cname: $perr (ngspice status $status; see $log)"

@@ -8,17 +8,19 @@
 # other output the table's smallest load. Each half lasts ramp + settle, settle growing with
 # the load; the parser rejects a run whose outputs have not reached their rail by the end.
 namespace eval deck {
-    # window of one half: ramp + settle_base + settle_per_pf * load (characterizer settings,
-    # not sign-off values); points per half bound the time step
+    # window of one half: ramp + settle_base + settle_per_pf * load (characterizer settings, not
+    # sign-off values; the parser rejects a half whose outputs have not reached their rail)
     variable t_start 0.1e-9
-    variable settle_base 2.0e-9
-    variable settle_per_pf 160e-9
-    variable points_per_half 400
-    # finer steps at small loads, where a fast output edge sits in a long window (slow input):
-    # step <= step_small * (1 + load / step_load)
-    variable step_small 5e-12
-    variable step_load 2e-15
-    variable options {}
+    variable settle_base 1.0e-9
+    variable settle_per_pf 50e-9
+    # ngspice chooses the time step from its truncation-error estimate; the longest step is a
+    # tenth of a half (the flat tail after the edge)
+    variable steps_per_half 10
+    # Gear integration: the trapezoidal rule's step-to-step ringing of the supply currents in the
+    # flat tail moved the internal energy by up to 20 %. chgtol 1e-16 C: the default 1e-14 C is
+    # above the charge of a node of a few fF, so the truncation error of the cell's own nodes went
+    # unchecked (a 1.5 ps error in a 30 ps transition). trtol 0.3 tightens the step where edges bend.
+    variable options {method=gear chgtol=1e-16 trtol=0.3}
     # gmin of the leakage operating points: ngspice's default (1e-12 S from every node to ground)
     # carries several times the devices' own leakage; 1e-15 S is converged (1e-18 moves it under
     # 1 %). The transients keep ngspice's default gmin, set back after the operating points.
@@ -50,8 +52,9 @@ proc deck::subckt_ports {file name} {
     error "$file: no .subckt $name"
 }
 
-# Circuit of one cell: models, temperature, the extracted netlist, supplies, input sources, loads.
-proc deck::write_circuit {file cell netlist corner pdk_root} {
+# Circuit of one cell: the corner's models (a file), temperature, the extracted netlist, supplies,
+# input sources, loads.
+proc deck::write_circuit {file cell netlist corner models} {
     set name [dict get $cell name]
     set ports [deck::subckt_ports $netlist $name]
     set pins [concat [dict get $cell inputs] [dict get $cell outputs] [dict get $cell power]]
@@ -61,7 +64,7 @@ proc deck::write_circuit {file cell netlist corner pdk_root} {
     set v [dict get $corner voltage]
     set f [open $file w]
     puts $f "* vadda characterization circuit: $name"
-    puts $f ".lib $pdk_root/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
+    puts $f ".include $models"
     puts $f ".temp [dict get $corner temperature]"
     variable options
     if {$options ne ""} { puts $f ".option $options" }
@@ -94,8 +97,8 @@ proc deck::srcname {pin} { return "vin_[string tolower $pin]" }
 
 # Control-language lines for one cell (appended to the control deck).
 proc deck::cell_control {cell circuit spec corner} {
-    variable t_start; variable settle_base; variable settle_per_pf; variable points_per_half
-    variable step_small; variable step_load; variable leak_gmin; variable default_gmin
+    variable t_start; variable settle_base; variable settle_per_pf; variable steps_per_half
+    variable leak_gmin; variable default_gmin
     set name [dict get $cell name]
     set inputs [dict get $cell inputs]
     set outputs [dict get $cell outputs]
@@ -104,6 +107,7 @@ proc deck::cell_control {cell circuit spec corner} {
     set supplies [lmap p [dict get $cell power] {expr {[deck::rail $p $v] == 0 ? [continue] : "vsup_[string tolower $p]"}}]
     set L {}
     lappend L "source $circuit"
+    lappend L "save all [join [lmap o $outputs {format "@cload_%s\[i\]" [string tolower $o]}]]"
     lappend L "let vdd = $v"
     lappend L "let vth = vdd * [dict get $th delay] / 100"
     lappend L "let vlo = vdd * [dict get $th slew_lower] / 100"
@@ -134,7 +138,7 @@ proc deck::cell_control {cell circuit spec corner} {
     lappend L "  let ramp = slews\[\$isl\] / swing"
     lappend L "  let cl = loads\[\$icl\]"
     lappend L "  let half = ramp + $settle_base + $settle_per_pf * cl * 1e12"
-    lappend L "  let tmax = min(half / $points_per_half, $step_small * (1 + cl / $step_load))"
+    lappend L "  let tmax = half / $steps_per_half"
     lappend L "  let t0 = $t_start"
     lappend L "  let t1 = t0 + ramp"
     lappend L "  let t2 = t0 + half"
@@ -179,6 +183,10 @@ proc deck::cell_control {cell circuit spec corner} {
             foreach at {t0 t2 t4} n {0 1 2} {
                 lappend L "  meas tran v${j}_$n find v($o) at=\$&$at"
                 lappend keys v${j}_$n
+            }
+            foreach h {1 2} from {t0 t2} to {t2 t4} {
+                lappend L "  meas tran c${j}_$h integ @cload_[string tolower $o]\[i\] from=\$&$from to=\$&$to"
+                lappend keys c${j}_$h
             }
             incr j
         }

@@ -7,8 +7,8 @@
 #  - an arc's table is the elementwise worst (maximum) over the side-input states that give its
 #    sense; a non-unate pair therefore has one positive_unate and one negative_unate table set;
 #  - internal energy of a half (one input edge): energy drawn from the supplies at the corner
-#    voltage (VPWR and VPB) over the half, less C_load * V * dV of every output that rises in it
-#    (the charge the supply puts on the loads), split evenly between the outputs that switch in
+#    voltage (VPWR and VPB) over the half, less V times the charge (measured) that every output
+#    rising in it puts on its load capacitor, split evenly between the outputs that switch in
 #    that event; the table of (output, related input) is the mean over the side-input states in
 #    which that input switches that output; leakage over the window (aJ) is not removed;
 #  - input capacitance: charge drawn from the input's source during its ramp / V at the table's
@@ -116,11 +116,7 @@ proc results::reduce {cell data spec corner} {
                     foreach o $outputs {
                         if {[dict exists $switching $o]} {
                             set rises [expr {($h == 1) == [dict get $switching $o]}]
-                            if {$rises} {
-                                set cload [expr {($o eq $y ? [lindex $loads $c] : $clmin) * 1e-12}]
-                                set dv [expr {[dict get $d v${j}_$h] - [dict get $d v${j}_[expr {$h - 1}]]}]
-                                set e [expr {$e - $cload * $vdd * $dv}]
-                            }
+                            if {$rises} { set e [expr {$e - $vdd * [dict get $d c${j}_$h]}] }
                         }
                         incr j
                     }

@@ -15,6 +15,16 @@ namespace eval bench {
     variable pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
 }
 
+# The kit's models of one process, narrowed to the template's devices (mk/01_models.mk).
+proc bench::models {process} {
+    if {[info exists ::env(MODELS_DIR)]} { set dir $::env(MODELS_DIR) } \
+    elseif {[info exists ::env(BUILD)]} { set dir [file join $::env(BUILD) models] } \
+    else { variable root; set dir [file join $root build models] }
+    set file [file normalize [file join $dir $process.spice]]
+    if {![file exists $file]} { error "models missing: $file (make models)" }
+    return $file
+}
+
 # A value of spec/signoff.tcl; a missing key is an error that names it.
 proc bench::spec {args} {
     variable root
@@ -185,7 +195,7 @@ proc bench::run {opts} {
 
     set d {}
     lappend d "* bench: $subckt at $corner, loads $loads pF, input slew $slew ns"
-    lappend d ".lib \"[file join $pdk_root $pdk libs.tech combined sky130.lib.spice]\" [dict get $c process]"
+    lappend d ".include \"[bench::models [dict get $c process]]\""
     lappend d ".include \"[file normalize $netlist]\""
     lappend d ".temp [dict get $c temperature]"
     set insts {}

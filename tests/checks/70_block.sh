@@ -126,7 +126,7 @@ if [ -f "$F/6_final.gds" ]; then
     caught "re-characterized STA result missing" $CHECK sta_kitref $v $typ "$W/no_such_sta_kitref.txt" "$R/mul4x4_csa.sdc"
     env ODB="$F/6_final.odb" SDC="$R/mul4x4_csa.sdc" SPEC="$ROOT/spec/signoff.tcl" CORNER=$typ \
         LIBERTY="$KITREF $KITLIB" SPEF_OUT="$W/sta_reversed.spef" REPORT_OUT="$W/sta_reversed.rpt" \
-        STA_OUT="$W/sta_kitref_reversed.txt" openroad -exit -no_init -threads 2 block/scripts/sta_corner.tcl \
+        STA_OUT="$W/sta_kitref_reversed.txt" openroad -exit -no_init -threads 1 block/scripts/sta_corner.tcl \
         > "$W/sta_reversed.log" 2>&1
     caught "kitref Liberty read before the kit's (STA run)" $CHECK sta_kitref $v $typ "$W/sta_kitref_reversed.txt" "$R/mul4x4_csa.sdc"
     sed "s|^liberty .*|liberty {$KITLIB $KITREF}|" "$W/sta_kitref_reversed.txt" > "$W/sta_kitref_kittables.txt"

@@ -1,0 +1,76 @@
+#!/usr/bin/env bash
+# Two builds of one commit give the same files. The cause of the Liberty files that differed (up to
+# 0.5 % in internal power): Magic writes its coupling capacitors in hash-table order, which changes
+# from run to run, and ngspice's numbers move with the order of the elements. scripts/magic/pex_order.tcl
+# puts them in one order. Checked here:
+#  - the netlist with parasitic C of every cell, extracted again in a folder of its own, equals the
+#    built one byte for byte;
+#  - pex_order.tcl gives the same netlist from the capacitor lines in reverse and in a shuffled order
+#    (the order Magic might write), and a copy with one capacitor's value changed is not equal;
+#  - the typical-corner Liberty, characterized again in a run folder of its own from that second
+#    extraction, equals the built one byte for byte; a copy with one digit changed is not equal.
+set -u
+: "${ROOT:?}" "${BUILD:?}" "${PDK_ROOT:?}"
+PDK=${PDK:-sky130A}
+LIBREF=$BUILD/libs.ref/vadda
+T=$BUILD/tests/42_reproducible
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
+export ROOT PDK_ROOT PDK BUILD
+rm -rf "$T"; mkdir -p "$T"
+source "$ROOT/tests/lib.sh"
+
+# the library's cells in the Makefile's order (the order of the Liberty's cells)
+cells=$(make -s --no-print-directory -C "$ROOT" bench-cells 2>/dev/null)
+[ -n "$cells" ] || notok "no cells in the Makefile's list"
+typical=$(tclsh "$ROOT/scripts/spec.tcl" typical)
+libname=$(tclsh "$ROOT/scripts/spec.tcl" library name)
+
+# the capacitor lines of a netlist reordered by awk (reverse, or a fixed-seed shuffle), the rest in place
+reorder() { awk -v how="$3" 'BEGIN { srand(7) } /^C/ { c[n++] = $0; if (!at) at = NR; next } { o[m++] = $0 }
+    END { for (i = 0; i < m; i++) { print o[i]; if (i == at - 2) {
+            if (how == "reverse") for (j = n - 1; j >= 0; j--) print c[j]
+            else { for (j = 0; j < n; j++) k[j] = j
+                   for (j = n - 1; j > 0; j--) { r = int(rand() * (j + 1)); t = k[j]; k[j] = k[r]; k[r] = t }
+                   for (j = 0; j < n; j++) print c[k[j]] } } } }' "$1" >"$2"; }
+# a copy with the first capacitor's value changed in its last digit
+recap() { awk '/^C/ && !done { v = $4; sub(/[0-9]f?$/, "", v); $4 = v "9f"; done = 1 } { print }' "$1" >"$2"; }
+
+for c in $cells; do
+    built=$LIBREF/spice/$c.pex.spice
+    again=$T/$c/spice/$c.pex.spice
+    mkdir -p "$T/$c/spice"
+    if MAG=$ROOT/cells/$c/$c.mag OUT=$again EXTDIR=$T/$c/ext $MAGIC "$ROOT/scripts/magic/extract_pex.tcl" \
+            </dev/null >"$T/$c/extract.log" 2>&1 && [ -s "$again" ]; then
+        check "$c: the netlist with parasitic C extracted again equals the built one" cmp "$built" "$again"
+    else
+        notok "$c: extraction again failed (log $T/$c/extract.log)"; continue
+    fi
+    for how in reverse shuffle; do
+        reorder "$built" "$T/$c.$how.spice" "$how"
+        if cmp -s "$built" "$T/$c.$how.spice"; then notok "$c: the $how order is the same as the built one (no case)"; continue; fi
+        tclsh "$ROOT/scripts/magic/pex_order.tcl" "$T/$c.$how.spice" "$T/$c.$how.ordered.spice"
+        check "$c: pex_order.tcl gives the built netlist from its capacitors in $how order" \
+            cmp "$built" "$T/$c.$how.ordered.spice"
+    done
+    recap "$built" "$T/$c.recap.spice"
+    tclsh "$ROOT/scripts/magic/pex_order.tcl" "$T/$c.recap.spice" "$T/$c.recap.ordered.spice"
+    fails_as "$c: damaged: one capacitor's value changed is not the built netlist" \
+        cmp "$built" "$T/$c.recap.ordered.spice"
+done
+
+# the typical Liberty again, in a run folder of its own, from the second extraction
+lib=$LIBREF/lib/${libname}__$typical.lib
+again=$T/${libname}__$typical.lib
+mkdir -p "$T/spice.all"
+for c in $cells; do cp "$T/$c/spice/$c.pex.spice" "$T/spice.all/" 2>/dev/null; done
+if tclsh "$ROOT/scripts/char/characterize.tcl" "$typical" -cells "$(echo $cells)" -spicedir "$T/spice.all" \
+        -run "$T/char" -out "$again" >"$T/char.log" 2>&1 && [ -s "$again" ]; then
+    check "$typical: the Liberty characterized again in its own run folder equals the built one byte for byte" \
+        cmp "$lib" "$again"
+    sed '0,/\(values ("[0-9.]*\)[0-9]/s//\19/' "$again" >"$T/digit.lib"
+    if cmp -s "$again" "$T/digit.lib"; then sed '0,/\(values ("[0-9.]*\)[0-9]/s//\18/' "$again" >"$T/digit.lib"; fi
+    fails_as "$typical: damaged: a copy with one digit of one table changed is not equal" cmp "$lib" "$T/digit.lib"
+else
+    notok "$typical: characterizing again failed: $(tail -n 3 "$T/char.log" | tr '\n' ' ')"
+fi
+exit $((fails > 0))
