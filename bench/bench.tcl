@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The independent bench: re-simulates a cell's Liberty entries in its own ngspice decks and compares.
 #   tclsh bench/bench.tcl -cell CELL -lib LIBERTY -netlist PEX.spice -corner CORNER -work DIR
-#                         ?-report FILE? ?-resim REFERENCE.lib? ?-jobs 2?
+#                         ?-report FILE? ?-resim REFERENCE.lib? ?-jobs 1?
 # Checks, at two table points per timing group: cell_rise/fall, rise/fall_transition, internal
 # rise/fall_power; timing_sense of every arc (which output edge follows which input edge, per side-input
 # state); every input's rise/fall capacitance; leakage per state (DC operating point) and the cell's
@@ -14,7 +14,7 @@ source [file join $here spice.tcl]
 source [file join $here tolerances.tcl]
 source [file join $here .. spec signoff.tcl]
 
-array set opt {-cell "" -lib "" -netlist "" -corner "" -work "" -report "" -resim "" -jobs 2}
+array set opt {-cell "" -lib "" -netlist "" -corner "" -work "" -report "" -resim "" -jobs 1}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "bench: unknown option $k"; exit 2 }
     set opt($k) $v
@@ -172,7 +172,7 @@ proc timeline {slew load} {
 
 # ngspice's own step control: Gear integration (the trapezoidal rule rings in the flat tails, which
 # moves an energy integral), and charge and truncation tolerances tight enough for nodes of a few fF
-set sim_options "method=gear chgtol=1e-16 trtol=0.5"
+set sim_options "method=gear chgtol=1e-16 trtol=0.2"
 
 # the kit's models of the corner's process, narrowed to the template's devices ($MODELS_DIR, written
 # by mk/01_models.mk; the deck names its checksum, so new models re-run the decks)

@@ -1,7 +1,7 @@
 # ngspice decks for the bench: write, run (at most N at once, one thread each), read `name = value` lines.
 # A deck whose text (which names the netlist's checksum) was already run is read back from the cache.
 namespace eval spice {
-    variable jobs 2
+    variable jobs 1
     variable pending {}
     variable running 0
 }

@@ -11,7 +11,7 @@ namespace eval deck {
     # window of one half: ramp + settle_base + settle_per_pf * load (characterizer settings, not
     # sign-off values; the parser rejects a half whose outputs have not reached their rail)
     variable t_start 0.1e-9
-    variable settle_base 1.0e-9
+    variable settle_base 2.0e-9
     variable settle_per_pf 50e-9
     # ngspice chooses the time step from its truncation-error estimate; the longest step is a
     # tenth of a half (the flat tail after the edge)
@@ -19,8 +19,9 @@ namespace eval deck {
     # Gear integration: the trapezoidal rule's step-to-step ringing of the supply currents in the
     # flat tail moved the internal energy by up to 20 %. chgtol 1e-16 C: the default 1e-14 C is
     # above the charge of a node of a few fF, so the truncation error of the cell's own nodes went
-    # unchecked (a 1.5 ps error in a 30 ps transition). trtol 0.3 tightens the step where edges bend.
-    variable options {method=gear chgtol=1e-16 trtol=0.3}
+    # unchecked (a 1.5 ps error in a 30 ps transition). trtol 0.2: Gear damps an edge by about its step
+    # (0.3 left transitions 1 % slow at the slow corner against a converged reference; 0.2, 0.5 %).
+    variable options {method=gear chgtol=1e-16 trtol=0.2}
     # gmin of the leakage operating points: ngspice's default (1e-12 S from every node to ground)
     # carries several times the devices' own leakage; 1e-15 S is converged (1e-18 moves it under
     # 1 %). The transients keep ngspice's default gmin, set back after the operating points.

@@ -7,8 +7,9 @@
 #    built one byte for byte;
 #  - pex_order.tcl gives the same netlist from the capacitor lines in reverse and in a shuffled order
 #    (the order Magic might write), and a copy with one capacitor's value changed is not equal;
-#  - the typical-corner Liberty, characterized again in a run folder of its own from that second
-#    extraction, equals the built one byte for byte; a copy with one digit changed is not equal.
+#  - the typical-corner Liberty of the first cell, characterized again in a run folder of its own from
+#    that second extraction, equals the built one byte for byte (header and cell group); a copy with
+#    one digit changed is not equal.
 set -u
 : "${ROOT:?}" "${BUILD:?}" "${PDK_ROOT:?}"
 PDK=${PDK:-sky130A}
@@ -58,19 +59,28 @@ for c in $cells; do
         cmp "$built" "$T/$c.recap.ordered.spice"
 done
 
-# the typical Liberty again, in a run folder of its own, from the second extraction
+# the typical Liberty again, in a run folder of its own, from the second extraction: the first cell of
+# the list (one cell keeps the test's time flat as the library grows); its header and its cell group
+# must equal the built file's byte for byte
+first=${cells%% *}
 lib=$LIBREF/lib/${libname}__$typical.lib
 again=$T/${libname}__$typical.lib
-mkdir -p "$T/spice.all"
-for c in $cells; do cp "$T/$c/spice/$c.pex.spice" "$T/spice.all/" 2>/dev/null; done
-if tclsh "$ROOT/scripts/char/characterize.tcl" "$typical" -cells "$(echo $cells)" -spicedir "$T/spice.all" \
+# header: every line before the first cell group; group: the lines of `cell ("C")` down to its closing brace
+header() { awk '/^    cell \("/ { exit } { print }' "$1"; }
+group()  { awk -v c="    cell (\"$2\") {" '$0 == c { on = 1 } on { print } on && $0 == "    }" { exit }' "$1"; }
+same_cell() { [ -n "$(group "$1" "$first")" ] && cmp -s <(header "$1") <(header "$2") && cmp -s <(group "$1" "$first") <(group "$2" "$first"); }
+mkdir -p "$T/spice.first"
+cp "$T/$first/spice/$first.pex.spice" "$T/spice.first/" 2>/dev/null
+if tclsh "$ROOT/scripts/char/characterize.tcl" "$typical" -cells "$first" -spicedir "$T/spice.first" \
         -run "$T/char" -out "$again" >"$T/char.log" 2>&1 && [ -s "$again" ]; then
-    check "$typical: the Liberty characterized again in its own run folder equals the built one byte for byte" \
-        cmp "$lib" "$again"
-    sed '0,/\(values ("[0-9.]*\)[0-9]/s//\19/' "$again" >"$T/digit.lib"
-    if cmp -s "$again" "$T/digit.lib"; then sed '0,/\(values ("[0-9.]*\)[0-9]/s//\18/' "$again" >"$T/digit.lib"; fi
-    fails_as "$typical: damaged: a copy with one digit of one table changed is not equal" cmp "$lib" "$T/digit.lib"
+    check "$typical: $first characterized again in its own run folder: header and cell group equal the built Liberty's byte for byte" \
+        same_cell "$lib" "$again"
+    # the last digit of the first table value: 9, or 8 where it is a 9
+    awk '/values \("/ && !done { match($0, /values \("[0-9.]*[0-9]/); p = RSTART + RLENGTH - 1
+        d = substr($0, p, 1); $0 = substr($0, 1, p - 1) (d == "9" ? "8" : "9") substr($0, p + 1); done = 1 } { print }' \
+        "$again" >"$T/digit.lib"
+    fails_as "$typical: damaged: a copy with the last digit of one table value changed is not equal" same_cell "$lib" "$T/digit.lib"
 else
-    notok "$typical: characterizing again failed: $(tail -n 3 "$T/char.log" | tr '\n' ' ')"
+    notok "$typical: characterizing $first again failed: $(tail -n 3 "$T/char.log" | tr '\n' ' ')"
 fi
 exit $((fails > 0))

@@ -16,7 +16,13 @@ What is measured, and how:
   slew times `slew_derate_from_library`; delay from the input's `input_threshold_pct` crossing to the
   output's `output_threshold_pct` crossing; transition = threshold span / derate.
 - One cell instance per (loaded output, toggled input, side-input state), with its own supply source; the
-  other outputs unloaded. Each instance sees the input rise, then fall.
+  other outputs unloaded. Each instance sees the input rise, then fall. One deck per table point and
+  (output, input) pair, so a deck holds the four side states (ngspice's time per instance grows with the
+  instances in a deck). The corner's models are the kit's, narrowed to the template's devices
+  (`$MODELS_DIR/<process>.spice`, the same numbers as the kit's `.lib`: `tests/checks/43_models.sh`).
+- Time steps: ngspice's own control, Gear integration (the trapezoidal rule rings in the flat tails,
+  which moves an energy integral), `chgtol` 1e-16 C (the default is above the charge of a node of a few
+  fF), `trtol` 0.2 (Gear damps an edge by about its step); the longest step is a twentieth of the settling window.
 - Timing: a timing group (related pin + timing_sense, and its `when` if any) is compared with the worst
   of the side states whose simulated behaviour is that sense, at (2,2) and (5,4) (1-based slew, load).
   Where rise and fall agree within twice the limit at both, one more point is added: the table position
@@ -24,7 +30,8 @@ What is measured, and how:
 - timing_sense: which output edge follows which input edge in each side state; the Liberty's groups per
   (output, input) must be exactly the simulated senses (two groups or non_unate for a non-unate arc).
 - Internal power: supply energy over the edge's window (3 ns of settling after the ramp) less the energy that
-  goes into the load (C*V^2 on a rising output, none on a falling one; a power tool adds 1/2 C*V^2 per
+  goes into the load (V times the load capacitor's charge, integrated on the same time points, i.e. C*V^2,
+  on a rising output, none on a falling one; a power tool adds 1/2 C*V^2 per
   toggle, the same per cycle), shared evenly among the outputs that switch in the same event (a power
   tool adds every output's internal energy), in pJ; the mean over every (side state, input edge) that
   gives that output edge. (The kit's Liberty takes 1/2 C*V^2 off both edges instead.)
