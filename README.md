@@ -29,6 +29,7 @@ kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` does that), devices `nfet_01v8` and `pfet
 | `cells/<cell>/` | the hand-placed `.mag`, the placement script that draws it, the hand-written schematic, the functional Verilog, `function.tcl` |
 | `scripts/magic/` | Magic batch scripts: drawing procedures, GDS, LEF, extraction (LVS; parasitic C), DRC, abutment array |
 | `scripts/klayout/`, `scripts/netgen/` | KLayout DRC with the kit's deck, XOR against kit cells, LEF pin check; Netgen LVS |
+| `scripts/spice/` | the kit's models of a process narrowed to the template's FETs, read by every ngspice deck |
 | `scripts/char/`, `scripts/verilog/` | the Tcl characterizer (one ngspice session per corner) and Liberty writer; Verilog specify from Liberty |
 | `bench/` | the independent bench: its own decks and Liberty reader, shares no code with `scripts/char/` |
 | `scripts/sim/`, `scripts/figures/` | functional simulation at tt and ss; side-by-side figures and datasheets |
@@ -53,16 +54,67 @@ copies, made at test time, that must fail.
 - Delay at 50 %, transition 20-80 % (`slew_derate_from_library` 1), input ramps linear; tables on the
   spec's 7x7 slew x load indices, worst over the side-input states of each timing sense (a non-unate
   arc has one timing group per sense, as the kit's fa_1).
-- Internal power in pJ: supply energy over the edge less C_load x V^2 on a rising output, shared evenly
+- Internal power in pJ: supply energy over the edge less V times the load's charge (C_load x V^2) on a
+  rising output, shared evenly
   between outputs that switch on the same edge (the kit's Liberty takes 1/2 C V^2 off both edges
   instead; the energy per cycle is the same).
 - Leakage from DC operating points at gmin 1e-15 (ngspice's default gmin dominates otherwise).
 - `max_capacitance` of an output is the spec's x1 ceiling, or less: the load at which the worst
   transition in that pin's tables reaches `max_transition`.
 
+## Characterization: how, and what it costs
+- One ngspice session per corner (`scripts/char/characterize.tcl`), one thread, one transient per
+  (side-input state, switching input, measured output, slew, load): the input rises, then falls, in the
+  same transient; each half ends 2 ns + 50 ns/pF after the ramp (the parser rejects a half whose outputs
+  have not reached their rail). ngspice chooses the steps: Gear integration (the trapezoidal rule rings
+  in the flat tails, which moved internal energies by up to 20 %), `chgtol` 1e-16 C (the default 1e-14 C
+  exceeds the charge of a few-fF node, so those nodes' truncation error went unchecked), `trtol` 0.2.
+  The load's charge is measured on the same time points as the supply's, so internal energy is not a
+  small difference of two differently integrated numbers.
+- Against a one-off converged reference (the previous deck with 8x finer steps, `reltol` 1e-5, `chgtol`
+  1e-17, Gear; 946 s per corner), every delay lies within the regression tolerance (1 % or 0.5 ps), all
+  but 2 of 882 transitions at tt (1.01x the tolerance) and 6 of 882 at ss (at most 1.34x), and internal
+  power within 1 %. The previous characterizer (400 forced steps per half, trapezoidal) was off by up
+  to 2x the tolerance on 30 transitions at tt and by up to 10 % on internal power at the largest loads;
+  that is where the regenerated Liberty differs from the one committed before it (delays all within the
+  tolerance, one transition 1.3x where the old value was 2x off the reference).
+- Models: every deck reads `$BUILD/models/<process>.spice`, the kit's `.lib <process>` section with
+  `models_fet.spice` narrowed to the template's two FETs (`scripts/spice/models.tcl`): 0.5 s to load
+  instead of 3.2 s, the same numbers to every digit (`tests/checks/43_models.sh`).
+- Reproducible: Magic writes the coupling capacitors of the parasitic netlist in an order that changes
+  from run to run, and ngspice's numbers move with the element order (two builds of one commit gave
+  internal powers 0.5 % apart); `scripts/magic/pex_order.tcl` sorts them, and
+  `tests/checks/42_reproducible.sh` extracts and characterizes again in folders of its own and compares
+  byte for byte.
+- Several instances in one deck cost more than the same transients one after the other (7 loads in one
+  transient took twice as long as 7 transients; 16 instances 23x one): the characterizer keeps one
+  instance, the bench four per deck.
+- Every job runs on one core (ngspice `num_threads=1`, KLayout `thr=1`, OpenROAD `-threads 1`, the
+  flow's `NUM_CORES=1`, `BENCH_JOBS=1`): `make -j` decides how many run.
+
+CPU time on this machine (one core each, `taskset`; the previous version at commit dbfbc4b):
+
+| step, vadda_fa_1 | before | now | factor |
+|---|---|---|---|
+| characterization, tt_025C_1v80 (882 transients) | 141.2 s | 68.8 s | 2.05 |
+| characterization, ss_100C_1v60 | 138.7 s | 67.0 s | 2.07 |
+| independent bench, tt_025C_1v80 | 80.7 s | 15.6 s | 5.2 |
+| independent bench, ss_100C_1v60 | 190.5 s | 19.4 s | 9.8 |
+| kit fa_1 re-characterized, per corner | as characterization | 65 s | 2.1 |
+| `taskset -c 0,1 make -j2 test` from a clean clone | 555 s (1071 s CPU) | 347 s (625 s CPU) | 1.6 |
+
+The characterization misses the five-fold cut its issue asked for: the transients are ngspice's own
+steps through the edges now (about 300 points each, against 850 forced before), and every setting that
+took fewer steps left transitions further from the converged reference than the old tables were.
+
+Per cell, `make test` spends about 68 s per corner characterizing, 17 s per corner on the bench, 25 s on
+layout, DRC, LVS, views, simulation and figures, and 68 s in the tests; once per library, 65 s per
+corner on the kit fa_1, about 140 s on the two block flows and their sign-off, and 87 s on the
+reproducibility and block tests. Fourteen cells at three corners: 14 x (3 x 68 + 3 x 17 + 25 + 68) +
+3 x 65 + 140 + 87 s = 5290 s of CPU, 44 minutes on two cores, under the hour CI has.
+
 ## Notes
-- `make -j2` runs the two corners' characterizations side by side; `make test` takes about 13 minutes
-  with two jobs on two cores (21 minutes with one).
+- `make -j2 test` from a clean clone takes about 6 minutes on two cores.
 - Measured figures are in `reports/`; goals not met are in `FIGURES-PENDING.md`.
 - The block comparison also times the kit's fa_1 re-characterized by Vadda's characterizer, because
   the kit's own Liberty and ours come from different characterizations (see `reports/block_4x4.md`).
