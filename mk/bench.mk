@@ -5,7 +5,8 @@
 #                 verdict is tests/checks/50_bench.sh's); a bench that cannot run does. With a committed
 #                 views/lib/<library>__<corner>.lib the worst arc's cell_rise is also held to the spec's
 #                 resim tolerance against it.
-# BENCH_JOBS ngspice runs at once (one thread each; 1: make -j decides); decks are cached in $(WORK)/bench/<cell>_<corner>/.
+# BENCH_JOBS ngspice runs at once (one thread each; 1, so that make -j decides); decks are cached in
+# $(WORK)/bench/<cell>_<corner>/.
 BENCH_DIR    := $(BUILD)/bench
 BENCH_JOBS   ?= 1
 BENCH_SRC    := $(wildcard $(ROOT)/bench/*.tcl) $(ROOT)/spec/signoff.tcl $(MODELS)

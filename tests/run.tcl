@@ -1,10 +1,16 @@
 #!/usr/bin/env tclsh
-# Runs every tests/checks/*.sh from the repository root, two at a time, and counts
+# Runs every tests/checks/*.sh from the repository root, as many at a time as make's -j, and counts
 # the `ok - ` and `not ok - ` lines they print. A script that exits non-zero without
 # printing a `not ok` line counts as one failure. Ends with `N passed, N failed`.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set jobs [expr {[info exists ::env(TEST_JOBS)] ? $::env(TEST_JOBS) : 2}]
+# scripts at a time: TEST_JOBS, else make's -j (from MAKEFLAGS under `make -jN test`), else one
+set jobs 1
+if {[info exists ::env(TEST_JOBS)]} {
+    set jobs $::env(TEST_JOBS)
+} elseif {[info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> n]} {
+    set jobs $n
+}
 set ::env(ROOT) $root
 if {![info exists ::env(BUILD)]} { set ::env(BUILD) [file join $root build] }
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
