@@ -101,11 +101,12 @@ CPU time on this machine (one core each, `taskset`; the previous version at comm
 | independent bench, tt_025C_1v80 | 80.7 s | 15.6 s | 5.2 |
 | independent bench, ss_100C_1v60 | 190.5 s | 19.4 s | 9.8 |
 | kit fa_1 re-characterized, per corner | as characterization | 65 s | 2.1 |
-| `taskset -c 0,1 make -j2 test` from a clean clone | 555 s (1071 s CPU) | 347 s (625 s CPU) | 1.6 |
+| `taskset -c 0,1 make -j2 test` from a clean clone | 555 s (1071 s CPU) | 347-364 s (607-625 s CPU) | 1.6 |
 
-The characterization misses the five-fold cut its issue asked for: the transients are ngspice's own
-steps through the edges now (about 300 points each, against 850 forced before), and every setting that
-took fewer steps left transitions further from the converged reference than the old tables were.
+The characterization misses the five-fold cut its issue asked for. Its transients now take ngspice's
+own steps through the edges (about 300 points each, against 850 forced before); every setting tried that
+took fewer steps left transitions further from the converged reference than the old tables were, and
+none reached five-fold even so (trapezoidal at `trtol` 2: 37 s, transitions up to 7x the tolerance off).
 
 Per cell, `make test` spends about 68 s per corner characterizing, 17 s per corner on the bench, 25 s on
 layout, DRC, LVS, views, simulation and figures, and 68 s in the tests; once per library, 65 s per
