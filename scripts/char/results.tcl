@@ -70,7 +70,6 @@ proc results::reduce {cell data spec corner} {
     set loads [dict get $spec index load]
     set nsl [llength $slews]; set ncl [llength $loads]
     set mid_sl [expr {$nsl / 2}]; set mid_cl [expr {$ncl / 2}]
-    set clmin [lindex $loads 0]
 
     set fig [dict create leakage {} cap {} timing {} power {}]
     set states [cellfunc::states $inputs]

@@ -174,8 +174,6 @@ endmodule"
 # instance whose DC inputs are set to each state in turn for an operating-point leakage (at leak_gmin).
 # Returns a dict: tour, step, ramp, vdd, loads, wave (file), leak (state -> supply current).
 proc bench::run {opts} {
-    variable pdk_root
-    variable pdk
     variable leak_gmin
     variable default_gmin
     dict with opts {}

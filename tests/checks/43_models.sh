@@ -19,6 +19,8 @@ cells=$(make -s --no-print-directory -C "$ROOT" bench-cells 2>/dev/null)
 [ -n "$cells" ] || notok "no cells in the Makefile's list"
 corners=$(tclsh "$ROOT/scripts/spec.tcl" characterized)
 devices=$(tclsh "$ROOT/scripts/spec.tcl" library devices)
+# the processes of the spec's corners: another one stands in for a corner's own in a damaged case
+procs=$(echo "source {$ROOT/spec/signoff.tcl}; puts [lsort -unique [lmap {k v} [dict get \$spec corners] {dict get \$v process}]]" | tclsh)
 
 # deck NAME CELL CORNER MODELSLINE: every input low, then every input high (operating points), then a
 # transient with the first input rising; prints the node voltages and supply currents
@@ -68,7 +70,7 @@ for k in $corners; do
         deck "$c.$k.narrowed" "$c" "$k" ".include $narrowed" || { notok "$c $k: the deck with $narrowed did not run"; continue; }
         check "$c $k: the narrowed $proc models give the kit's numbers ($(wc -l <"$T/$c.$k.kit.out") values, every digit)" \
             same "$c.$k.kit" "$c.$k.narrowed"
-        other=$(for p in tt ss ff; do [ "$p" != "$proc" ] && echo "$p" && break; done)
+        other=$(for p in $procs; do [ "$p" != "$proc" ] && echo "$p" && break; done)
         tclsh "$ROOT/scripts/spice/models.tcl" "$KIT" "$other" "$T/$other.spice" $devices
         deck "$c.$k.other" "$c" "$k" ".include $T/$other.spice"
         fails_as "$c $k: damaged: the $other models in place of $proc fail the comparison" same "$c.$k.kit" "$c.$k.other"
