@@ -53,13 +53,15 @@ proc kit_variant {} {
     if {[llength $names] != 1} { error "expected one variant of kit cells only, found {$names}" }
     return $names
 }
-# {kit cell, Vadda cell} for every kit cell of the block that a Vadda cell names as its kit_peer
+# {kit cell, Vadda cell} for every kit cell of the block that a Vadda cell names as its kit_peer (not as
+# the cell of a kit_peer_row)
 # (the first such cell by name): the kit cells re-characterized by Vadda's characterizer
 proc kitref_pairs {root} {
     set pairs {}
     foreach f [lsort [glob -nocomplain [file join $root cells * function.tcl]]] {
         set d [cell_description $root [file tail [file dirname $f]]]
-        if {![dict exists $d kit_peer]} continue
+        # a cell measured beside a row of kit cells (kit_peer_row) has other pins than its peer
+        if {![dict exists $d kit_peer] || [dict exists $d kit_peer_row]} continue
         set kit [dict get $d kit_peer]
         if {[dict exists $::block_cells $kit] && ![dict exists $pairs $kit]} { dict set pairs $kit [dict get $d name] }
     }

@@ -11,7 +11,8 @@ VIEWS_WORK    := $(WORK)/views
 VIEWS_SIGNOFF := $(BUILD)/signoff/lvs
 VIEWS_KITLIB  := $(KIT)/libs.ref/sky130_fd_sc_hd
 VIEWS_KITGDS  := $(VIEWS_KITLIB)/gds/sky130_fd_sc_hd.gds
-KITREF_CELLS  := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ha_1
+# the kit cells the Vadda cells are measured beside (kit_peer of each cells/<cell>/function.tcl)
+KITREF_CELLS  := $(sort $(foreach c,$(CELLS),$(call sim_peer,$(c))))
 VIEWS_SCRIPTS := $(ROOT)/scripts
 VIEWS_SPEC    := $(ROOT)/spec/signoff.tcl
 

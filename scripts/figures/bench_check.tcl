@@ -21,7 +21,11 @@ if {[dict exists $opt -lib]} {
     set peer [dict get $info kit_peer]
     if {![regexp {^(.*?)__} $peer -> kitlib]} { puts "not ok - kit peer $peer: no library prefix"; exit 1 }
     set lib [file join $bench::pdk_root $bench::pdk libs.ref $kitlib lib ${kitlib}__$corner.lib]
+    # measured beside a row of the peer: the Liberty's row of the same instances
+    if {[dict exists $info kit_peer_row]} { set env(KL_ROW) [dict get $info kit_peer_row] }
 }
+set copies [expr {[info exists env(KL_ROW)] ? [llength $env(KL_ROW)] : 1}]
+set label [expr {$copies > 1 ? "$copies x $peer" : $peer}]
 set dir [file normalize [dict get $opt -dir]]
 file mkdir $dir
 set env(KL_LIB) $lib
@@ -51,7 +55,7 @@ if {$lk eq ""} {
     puts "not ok - $peer: no cell_leakage_power in 1nW in $lib"
     exit 1
 }
-dict set ref leak cell [expr {$lk * 1e-9}]
+dict set ref leak cell [expr {$copies * $lk * 1e-9}]
 dict set fig leak cell [dict get $fig leakage]
 set tol [bench::spec tolerance [expr {[dict exists $opt -tol] ? [dict get $opt -tol] : "kit_bench_rel"}]]
 proc name {fig family key} {
@@ -75,7 +79,7 @@ foreach {family unit scale} {delay ps 1e12 trans ps 1e12 cin fF 1e15 leak pW 1e1
         }
         if {abs($dev) >= abs($worst_dev)} { set worst_dev $dev; set worst $key }
     }
-    set what "$peer on this bench: $family within [expr {$tol * 100}] % of its Liberty at $corner\
+    set what "$label on this bench: $family within [expr {$tol * 100}] % of its Liberty at $corner\
  ([dict size [dict get $ref $family]] values, farthest [name $fig $family $worst] [format %+.1f [expr {$worst_dev * 100}]] %)"
     if {[llength $out]} {
         puts "not ok - $what: [join $out {; }]"

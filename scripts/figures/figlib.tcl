@@ -26,8 +26,17 @@ proc figlib::worst_delay {fig li} {
 
 proc figlib::load_ff {fig li} { format %g [expr {[lindex [dict get $fig loads] $li] * 1000}] }
 
+# The name of the kit peer's figure file (kit/<tag>.tcl): the kit_peer, or <kit_peer>_row<N> when the
+# cell is measured beside a row of N of them (kit_peer_row).
+proc figlib::peer_tag {info} {
+    set peer [dict get $info kit_peer]
+    if {[dict exists $info kit_peer_row]} { return ${peer}_row[llength [dict get $info kit_peer_row]] }
+    return $peer
+}
+
 # The goals of a cell: a list of dicts {figure goal measured met}, from cells/<cell>/function.tcl
-# (goal_sites: area; kit_peer: the worst delay at every bench load is no more than the peer's).
+# (goal_sites: area; kit_peer: the worst delay at every bench load is no more than the peer's, or than
+# goal_delay_ratio times it where the cell states one).
 proc figlib::goals {cell fig kit} {
     set info [bench::cell_info $cell]
     set out {}
@@ -38,14 +47,16 @@ proc figlib::goals {cell fig kit} {
                          measured "[format %.2f $m] sites" met [expr {$m <= $g}]]
     }
     if {[dict exists $info kit_peer]} {
-        set peer [dict get $info kit_peer]
+        set peer [expr {[dict exists $kit label] ? [dict get $kit label] : [dict get $info kit_peer]}]
+        set r [expr {[dict exists $info goal_delay_ratio] ? [dict get $info goal_delay_ratio] : 1.0}]
+        set x [expr {$r == 1.0 ? "" : "$r x "}]
         foreach li [lsearch -all [dict get $fig loads] *] {
             set m [worst_delay $fig $li]
             set k [worst_delay $kit $li]
             lappend out [dict create figure "worst delay, [load_ff $fig $li] fF" \
-                             goal "<= $peer ([format %.1f [expr {$k * 1e12}]] ps)" \
+                             goal "<= $x$peer ([format %.1f [expr {$r * $k * 1e12}]] ps)" \
                              measured "[format %.1f [expr {$m * 1e12}]] ps ([format %.3f [expr {$m / $k}]]x)" \
-                             met [expr {$m <= $k}]]
+                             met [expr {$m <= $r * $k}]]
         }
     }
     return $out

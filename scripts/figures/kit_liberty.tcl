@@ -5,19 +5,34 @@
 #   delay {IN OUT LOADINDEX}: worst of the arc's table delays (every sense, rise and fall)
 #   trans {OUT LOADINDEX}:    worst output slew of the arcs to OUT
 #   cin {IN}:                 the pin's capacitance as OpenSTA reads it (KL_CIN=mean: see below)
+# With KL_ROW (a list of {peer pin, top pin ...} maps) the top holds one instance of the kit cell per
+# map, its pins named as the top's (a Vadda cell measured beside a row of kit cells); the arc IN -> OUT
+# of the top is the arc of the instance that has both, the capacitance of IN the sum over the instances.
 set cell $env(KL_CELL)
 set inputs $env(KL_INPUTS)
 set outputs $env(KL_OUTPUTS)
 set pins [concat $inputs $outputs]
+set row [expr {[info exists env(KL_ROW)] ? $env(KL_ROW) : [list [concat {*}[lmap p $pins {list $p $p}]]]}]
 file mkdir $env(KL_DIR)
 set v [file join $env(KL_DIR) kit_top.v]
 set f [open $v w]
 puts $f "module kit_top ([join $pins {, }]);
   input [join $inputs {, }];
-  output [join $outputs {, }];
-  $cell u ([join [lmap p $pins {format .%s(%s) $p $p}] {, }]);
-endmodule"
+  output [join $outputs {, }];"
+foreach map $row i [lsearch -all $row *] {
+    puts $f "  $cell u$i ([join [lmap {p q} $map {format .%s(%s) $p $q}] {, }]);"
+}
+puts $f "endmodule"
 close $f
+# the instance and its pins for a top pin pair: {u<i> pin_in pin_out}, or {} when none has both
+proc instance_of {row in o} {
+    foreach map $row i [lsearch -all $row *] {
+        set pi ""; set po ""
+        foreach {p q} $map { if {$q eq $in} { set pi $p }; if {$q eq $o} { set po $p } }
+        if {$pi ne "" && $po ne ""} { return [list u$i $pi $po] }
+    }
+    return {}
+}
 read_liberty $env(KL_LIB)
 set_cmd_units -time ns -capacitance pF
 read_verilog $v
@@ -28,8 +43,14 @@ foreach load $env(KL_LOADS) li [lsearch -all $env(KL_LOADS) *] {
     set_load $load [all_outputs]
     foreach in $inputs {
         foreach o $outputs {
+            set at [instance_of $row $in $o]
+            if {![llength $at]} {
+                if {[info exists env(KL_ROW)]} continue
+                puts stderr "kit_liberty: no pin pair $in $o"; exit 1
+            }
+            lassign $at u pi po
             sta::redirect_string_begin
-            report_dcalc -from u/$in -to u/$o -digits 6
+            report_dcalc -from $u/$pi -to $u/$po -digits 6
             set text [sta::redirect_string_end]
             set ds [lmap {- x} [regexp -all -inline {\nDelay = (\S+)} $text] {set x}]
             set ss [lmap {- x} [regexp -all -inline {\nSlew = (\S+)} $text] {set x}]
@@ -46,12 +67,19 @@ foreach load $env(KL_LOADS) li [lsearch -all $env(KL_LOADS) *] {
 # range, in F), which is what the figures bench measures (the charge of every toggle, rising and
 # falling alike); otherwise the pin's `capacitance` property
 foreach in $inputs {
-    set p [get_lib_pins */$cell/$in]
-    if {[info exists env(KL_CIN)] && $env(KL_CIN) eq "mean"} {
-        dict set fig cin $in [expr {([$p capacitance [sta::cmd_scene] min] + [$p capacitance [sta::cmd_scene] max]) / 2.0}]
-    } else {
-        dict set fig cin $in [expr {[get_property $p capacitance] * 1e-12}]
+    set sum 0.0
+    foreach map $row {
+        foreach {pin q} $map {
+            if {$q ne $in} continue
+            set p [get_lib_pins */$cell/$pin]
+            if {[info exists env(KL_CIN)] && $env(KL_CIN) eq "mean"} {
+                set sum [expr {$sum + ([$p capacitance [sta::cmd_scene] min] + [$p capacitance [sta::cmd_scene] max]) / 2.0}]
+            } else {
+                set sum [expr {$sum + [get_property $p capacitance] * 1e-12}]
+            }
+        }
     }
+    dict set fig cin $in $sum
 }
 set f [open $env(KL_OUT) w]
 foreach {k val} $fig { puts $f [list $k $val] }

@@ -3,8 +3,11 @@
 # side-by-side figures. One ngspice deck: one instance per bench load, plus a static instance
 # for the operating-point leakage of every input state.
 #   tclsh measure.tcl -cell CELL -netlist PEX.spice -subckt NAME -corner CORNER -dir RUNDIR -out FIG.tcl
-#         (-mag CELL.mag | -lef LIB.lef)
-# The pins are those of cells/CELL/function.tcl. Writes a Tcl dict (SI units):
+#         (-mag CELL.mag | -lef LIB.lef) ?-row 1?
+# The pins are those of cells/CELL/function.tcl. With -row 1, NAME is CELL's kit_peer and the bench
+# measures a row of it: one instance per entry of CELL's kit_peer_row (the peer's pins given as CELL's),
+# area the row's. The arcs are the (input, output) pairs that some single-input toggle of the Verilog
+# model cells/CELL/CELL.v switches. Writes a Tcl dict (SI units):
 #   area: width height sites (from the .mag FIXED_BBOX by Magic, or the LEF SIZE)
 #   delay {IN OUT LOADINDEX} worst 50 %-50 % delay over every toggle of IN that switches OUT
 #   trans {OUT LOADINDEX}    worst 20-80 % output transition over every switching toggle
@@ -26,6 +29,37 @@ set n [llength $inputs]
 set loads [bench::spec bench loads]
 set dir [file normalize [dict get $opt -dir]]
 set site [bench::spec library site_width]
+set netlist [dict get $opt -netlist]
+set subckt [dict get $opt -subckt]
+set row [expr {[dict exists $opt -row] && [dict get $opt -row]}]
+set label $subckt
+set copies 1
+if {$row} {
+    # a row of the kit peer: a wrapper with one instance per kit_peer_row entry
+    if {![dict exists $info kit_peer_row] || [dict get $info kit_peer] ne $subckt} {
+        puts stderr "measure: -row needs cells/$cell/function.tcl to give kit_peer $subckt and kit_peer_row"
+        exit 2
+    }
+    set ports [bench::subckt_ports $netlist $subckt]
+    set copies [llength [dict get $info kit_peer_row]]
+    set wrap ${subckt}_row$copies
+    set w [list "* a row of $copies $subckt, pins as $cell's" ".include \"[file normalize $netlist]\"" \
+               ".subckt $wrap [join [concat $inputs $outputs [dict get $info power]] { }]"]
+    foreach map [dict get $info kit_peer_row] i [lsearch -all [dict get $info kit_peer_row] *] {
+        set nodes [lmap port $ports {
+            if {[dict exists $map $port]} { dict get $map $port
+            } elseif {$port in [dict get $info power]} { set port
+            } else { puts stderr "measure: kit_peer_row entry $i does not map $subckt's pin $port"; exit 2 }
+        }]
+        lappend w "X$i [join $nodes { }] $subckt"
+    }
+    lappend w ".ends"
+    file mkdir $dir
+    set netlist [file join $dir $wrap.spice]
+    set f [open $netlist w]; puts $f [join $w \n]; close $f
+    set subckt $wrap
+    set label "$copies x [dict get $opt -subckt]"
+}
 
 # area
 if {[dict exists $opt -mag]} {
@@ -49,25 +83,26 @@ if {[dict exists $opt -mag]} {
     set f [open [dict get $opt -lef]]
     set lef [read $f]
     close $f
-    set subckt [dict get $opt -subckt]
-    if {![regexp "MACRO $subckt\\s.*?SIZE (\\S+) BY (\\S+) ;" $lef -> width height]} {
-        puts stderr "measure: no MACRO $subckt SIZE in [dict get $opt -lef]"
+    set macro [dict get $opt -subckt]
+    if {![regexp "MACRO $macro\\s.*?SIZE (\\S+) BY (\\S+) ;" $lef -> width height]} {
+        puts stderr "measure: no MACRO $macro SIZE in [dict get $opt -lef]"
         exit 2
     }
-    set area_src "SIZE of MACRO $subckt in [dict get $opt -lef]"
+    set width [expr {$width * $copies}]
+    set area_src "SIZE of MACRO $macro in [dict get $opt -lef][expr {$copies > 1 ? ", $copies abutted" : ""}]"
 } else {
     puts stderr "measure: -mag or -lef needed for the area"
     exit 2
 }
 
-set run [bench::run [dict create netlist [dict get $opt -netlist] subckt [dict get $opt -subckt] \
+set run [bench::run [dict create netlist $netlist subckt $subckt \
                          inputs $inputs outputs $outputs power [dict get $info power] \
                          corner [dict get $opt -corner] loads $loads leakage 1 dir [file join $dir spice]]]
 set wins [bench::windows $run]
 set vdd [dict get $run vdd]
 set insts [dict get $run insts]
 
-set fig [dict create cell $cell subckt [dict get $opt -subckt] netlist [file normalize [dict get $opt -netlist]] \
+set fig [dict create cell $cell subckt $subckt label $label netlist [file normalize $netlist] \
              corner [dict get $opt -corner] vdd $vdd loads $loads slew [bench::spec bench input_slew] \
              width $width height $height sites [expr {$width / $site}] area [expr {$width * $height}] \
              area_source $area_src]
@@ -91,11 +126,24 @@ foreach w [lrange $wins 1 end] {
         }
     }
 }
-foreach in $inputs {
-    foreach o $outputs {
+# the arcs of the model: the pairs some single-input toggle switches; each has a delay at every load,
+# no other pair has one
+set truth [bench::model_truth [file join $bench::root cells $cell $cell.v] $cell $inputs $outputs \
+               [dict get $info power] [file join $dir truth]]
+foreach in $inputs k [lsearch -all $inputs *] {
+    foreach o $outputs oi [lsearch -all $outputs *] {
+        set arc 0
+        for {set s 0} {$s < (1 << $n)} {incr s} {
+            set t [expr {$s ^ (1 << ($n - 1 - $k))}]
+            if {[lindex [dict get $truth $s] $oi] != [lindex [dict get $truth $t] $oi]} { set arc 1; break }
+        }
         foreach li [lsearch -all $loads *] {
-            if {![dict exists $fig delay [list $in $o $li]]} {
+            if {$arc && ![dict exists $fig delay [list $in $o $li]]} {
                 puts stderr "measure: no toggle of $in switched $o at load $li"
+                exit 1
+            }
+            if {!$arc && [dict exists $fig delay [list $in $o $li]]} {
+                puts stderr "measure: a toggle of $in switched $o at load $li, which the model never switches"
                 exit 1
             }
         }
@@ -134,6 +182,6 @@ file mkdir [file dirname $out]
 set f [open $out w]
 foreach {k v} $fig { puts $f [list $k $v] }
 close $f
-puts "measure [dict get $opt -subckt]: worst delay [join [lmap li [lsearch -all $loads *] {
+puts "measure $label: worst delay [join [lmap li [lsearch -all $loads *] {
     format %.1f [expr {1e12 * [tcl::mathfunc::max {*}[lmap {a d} [dict get $fig delay] {expr {[lindex $a 2] == $li ? $d : [continue]}}]]}]
 }] /] ps, [format %.2f [expr {[dict get $fig energy] * 1e15}]] fJ, [format %.1f [dict get $fig sites]] sites"

@@ -32,7 +32,7 @@ foreach line [lrange $lines $sep+1 end] {
 foreach cell $cells {
     set info [bench::cell_info $cell]
     set fig [figlib::read_fig [file join $figdir $cell.tcl]]
-    set kit [figlib::read_fig [file join $figdir kit [dict get $info kit_peer].tcl]]
+    set kit [figlib::read_fig [file join $figdir kit [figlib::peer_tag $info].tcl]]
     lappend out {*}[figlib::pending_rows $cell $fig $kit]
 }
 set f [open $file w]

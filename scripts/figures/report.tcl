@@ -14,7 +14,7 @@ set cell [dict get $opt -cell]
 set info [bench::cell_info $cell]
 set fig [figlib::read_fig [dict get $opt -fig]]
 set kit [figlib::read_fig [dict get $opt -kit]]
-set peer [dict get $kit subckt]
+set peer [expr {[dict exists $kit label] ? [dict get $kit label] : [dict get $kit subckt]}]
 set inputs [dict get $info inputs]
 set outputs [dict get $info outputs]
 set loads [dict get $fig loads]
@@ -36,6 +36,7 @@ foreach li [lsearch -all $loads *] {
     foreach in $inputs {
         foreach o $outputs {
             set arc [list $in $o $li]
+            if {![dict exists $fig delay $arc]} continue
             lappend rows [row "delay $in->$o, [figlib::load_ff $fig $li] fF (ps)" 1e12 %.1f \
                               [dict get $fig delay $arc] [dict get $kit delay $arc]]
         }
@@ -130,6 +131,7 @@ foreach x $ff { lappend hdr "delay $x fF (ps)" "ratio" }
 set drows {}
 foreach in $inputs {
     foreach o $outputs {
+        if {![dict exists $fig delay [list $in $o 0]]} continue
         set r [list "$in->$o"]
         foreach li [lsearch -all $loads *] {
             set a [dict get $fig delay [list $in $o $li]]

@@ -371,7 +371,8 @@ proc bench::integral {times vals ta tb} {
 
 # Per-toggle measurements of one run. Returns a list of dicts, one per window of the tour:
 #   j, state, from, input (toggled index or -1 for the first window), t0, and per instance inst:
-#   level(inst,o), cross(inst,o) (50 % crossings), delay(inst,o), trans(inst,o), dir(inst,o),
+#   level(inst,o), cross(inst,o) (50 % crossings), vmin(inst,o) and vmax(inst,o) (over the window),
+#   delay(inst,o), trans(inst,o), dir(inst,o),
 #   charge(inst) (into the toggled input, C), energy(inst) (from the supply, J).
 proc bench::windows {run} {
     dict with run {}
@@ -402,6 +403,12 @@ proc bench::windows {run} {
             foreach o $outputs {
                 set v [dict get $w [string tolower v(out_${inst}_$o)]]
                 dict set win level($inst,$o) [value_at $times $v $tb]
+                # the extremes over the window (a quiet output's glitch)
+                set i0 [index_at $times $ta]
+                set i1 [index_at $times $tb]
+                set span [lrange $v $i0 $i1]
+                dict set win vmin($inst,$o) [tcl::mathfunc::min {*}$span]
+                dict set win vmax($inst,$o) [tcl::mathfunc::max {*}$span]
                 set xs [crossings $times $v $mid $ta $tb]
                 dict set win cross($inst,$o) [llength $xs]
                 if {$j > 0 && [llength $xs]} {

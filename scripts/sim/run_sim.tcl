@@ -5,7 +5,8 @@
 #         ?-subckt NAME? ?-module NAME?
 # Checks: every input state settles each output within tolerance level_rel of the supply from the
 # expected rail; every single-input toggle (each input from each state, both directions) crosses
-# 50 % exactly once on each output that must change and never on one that must not.
+# 50 % exactly once on each output that must change and never on one that must not, and an output
+# that must not change stays within level_rel of its rail over the whole toggle (no glitch).
 # Writes the report; exits 1 if any check fails, 2 if the run itself failed.
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
@@ -56,7 +57,8 @@ lappend lines "netlist: [file normalize [dict get $opt -netlist]] (.subckt $subc
     "conditions: process [dict get $c process], [dict get $c temperature] C, $vdd V; [expr {$load * 1000}] fF on each output;\
  input slew [bench::spec bench input_slew] ns ([bench::spec thresholds slew_lower]-[bench::spec thresholds slew_upper] %);\
  each state held [dict get $run step] ns" \
-    "level check: settled output within [format %.3f $tol] V of its rail; toggle check: one [bench::spec thresholds delay] % crossing on an output that must change, none on one that must not" \
+    "level check: settled output within [format %.3f $tol] V of its rail; toggle check: one [bench::spec thresholds delay] % crossing on an output that must change, none on one that must not;\
+ quiet check: an output that must not change stays within [format %.3f $tol] V of its rail over the whole window (GLITCH)" \
     ""
 
 set inst [lindex [dict get $run insts] 0]
@@ -65,6 +67,8 @@ set state_ok [dict create]
 set toggle_ok 0
 set toggle_n 0
 set toggles [dict create]
+set quiet_max 0.0
+set quiet_at -
 lappend lines "| window | inputs ([join $inputs { }]) | toggled | [join [lmap o $outputs {set o "$o (V, expected, crossings)"}] { | }] | result |" \
     "|---|---|---|[string repeat ---| [llength $outputs]]---|"
 foreach w $wins {
@@ -78,16 +82,23 @@ foreach w $wins {
         set rail [expr {$e * $vdd}]
         set lvl_ok [expr {abs($v - $rail) <= $tol}]
         set x [dict get $w cross($inst,$o)]
+        set q_ok 1
         if {$k >= 0} {
             set before [lindex [dict get $truth [dict get $w from]] $oi]
             set want [expr {$before != $e ? 1 : 0}]
             set x_ok [expr {$x == $want}]
+            if {!$want} {
+                # a quiet output stays within the tolerance of its rail over the whole window
+                set exc [expr {$e ? $vdd - [dict get $w vmin($inst,$o)] : [dict get $w vmax($inst,$o)]}]
+                set q_ok [expr {abs($exc) <= $tol}]
+                if {$exc > $quiet_max} { set quiet_max $exc; set quiet_at "window [dict get $w j] $o" }
+            }
         } else {
             set want -
             set x_ok 1
         }
-        if {!$lvl_ok || !$x_ok} { set ok 0 }
-        lappend cells "[format %.3f [expr {abs($v) < 0.0005 ? 0.0 : $v}]] $e $x/$want[expr {$lvl_ok ? "" : " LEVEL"}][expr {$x_ok ? "" : " CROSSING"}]"
+        if {!$lvl_ok || !$x_ok || !$q_ok} { set ok 0 }
+        lappend cells "[format %.3f [expr {abs($v) < 0.0005 ? 0.0 : $v}]] $e $x/$want[expr {$lvl_ok ? "" : " LEVEL"}][expr {$x_ok ? "" : " CROSSING"}][expr {$q_ok ? "" : " GLITCH"}]"
     }
     set bits [join [lmap p $inputs {bench::bit $s [lsearch $inputs $p] $n}] { }]
     set tog [expr {$k < 0 ? "start" : "[lindex $inputs $k] [expr {[bench::bit $s $k $n] ? "rise" : "fall"}]"}]
@@ -108,6 +119,7 @@ set ntog [expr {$n * $nstates}]
 # every state reached and every (state, input) toggle made exactly once
 set pass [expr {$fails == 0 && [dict size $state_ok] == $nstates && $toggle_n == $ntog && [dict size $toggles] == $ntog}]
 lappend lines "" "states $states_ok/$nstates right, toggles $toggle_ok/$toggle_n right (of $ntog)" \
+    "quiet outputs: largest excursion from the rail [format %.4f $quiet_max] V ($quiet_at), limit [format %.3f $tol] V" \
     "RESULT [expr {$pass ? "PASS" : "FAIL"}]"
 write_report $lines
 puts "sim $cell $corner: [expr {$pass ? "PASS" : "FAIL"}] (states $states_ok/$nstates, toggles $toggle_ok/$ntog)"

@@ -36,6 +36,18 @@ lef_equal()   { cmp "$1" "$2"; }
 # $3; the built LEF and GDS are taken as they are (make -o), never remade
 lef_signoff() { make -s --no-print-directory -C "$ROOT" BUILD="$BUILD" -o "$LIBREF/lef/$3.lef" -o "$LIBREF/gds/$3.gds" \
                   VIEWS_LEFDIR="$1" VIEWS_SIGNOFF="$2" "$2/$3.lef.pass" && [ -f "$2/$3.lef.pass" ]; }
+# the rails of LEF $1 are met1 rectangles rail_width high across the whole SIZE width, centred on 0 and
+# on the row height
+RAIL_W=$(tclsh "$ROOT/scripts/spec.tcl" library rail_width)
+rails_ok() { awk -v rw="$RAIL_W" '
+    $1=="SIZE" { w = $2; h = $4 }
+    $1=="PIN" { pin = $2 } $1=="END" && $2==pin { pin = "" }
+    $1=="RECT" && (pin=="VGND" || pin=="VPWR") { n[pin]++; r[pin] = sprintf("%.3f %.3f %.3f %.3f", $2, $3, $4, $5) }
+    END { g = sprintf("%.3f %.3f %.3f %.3f", 0, -rw/2, w, rw/2); v = sprintf("%.3f %.3f %.3f %.3f", 0, h-rw/2, w, h+rw/2)
+          if (n["VGND"] != 1 || r["VGND"] != g) { print "VGND rail " r["VGND"] " (" n["VGND"] " rects), want " g; bad = 1 }
+          if (n["VPWR"] != 1 || r["VPWR"] != v) { print "VPWR rail " r["VPWR"] " (" n["VPWR"] " rects), want " v; bad = 1 }
+          exit bad }' "$1"; }
+marker_ok() { "$PYTHON_EXE" "$ROOT/scripts/klayout/marker.py" "$1" "$2" "$3" "$ROW_H"; }
 pex_ports_ok() { [ "$(subckt_pins "$1" "$2")" = "$3" ]; }
 pex_has_caps() { grep -Eq '^C[^ ]* [^ ]+ [^ ]+ [0-9.]+[a-z]?( |$)' "$1" && ! grep -q '^R' "$1"; }
 pex_header()  { sed -n 2p "$1" | grep -qx '\* parasitics: C only (Magic ext2spice cthresh 0), no R'; }
@@ -66,6 +78,18 @@ for c in $cells; do
         check "$c: rail $p on met1 with SHAPE ABUTMENT" bash -c \
             "grep -q 'SHAPE ABUTMENT' <<<'$blk' && [ \"\$(awk '\$1==\"LAYER\"{print \$2}' <<<'$blk' | sort -u | xargs)\" = met1 ]"
     done
+    # --- template: rails rail_width wide, the standard-cell marker over the whole cell
+    width=$(awk '$1=="SIZE"{print $2}' "$lef")
+    check "$c: rails VGND and VPWR are met1 rail_width $RAIL_W um high across the width $width um" rails_ok "$lef"
+    awk '$1=="PIN"&&$2=="VGND"{g=1} g&&$1=="RECT"&&!done{$3=sprintf("%.3f",$3+0.005);done=1;print "        " $0; next} {print}' \
+        "$lef" >"$T/$c/rail_narrow.lef"
+    fails_as "$c: damaged LEF, VGND rail 0.005 um narrower than rail_width, fails the rail check" rails_ok "$T/$c/rail_narrow.lef"
+    check "$c: the standard-cell marker (areaid.sc 81/4) covers exactly the cell" marker_ok "$LIBREF/gds/$c.gds" "$c" "$width"
+    "$PYTHON_EXE" "$ROOT/tests/cases/views/edit_marker.py" "$LIBREF/gds/$c.gds" "$T/$c/marker_shrunk.gds" "$c" shrink 0.005
+    fails_as "$c: damaged GDS, standard-cell marker 0.005 um short of the right edge, fails the marker check" \
+        marker_ok "$T/$c/marker_shrunk.gds" "$c" "$width"
+    "$PYTHON_EXE" "$ROOT/tests/cases/views/edit_marker.py" "$LIBREF/gds/$c.gds" "$T/$c/marker_none.gds" "$c" drop
+    fails_as "$c: damaged GDS without the standard-cell marker fails the marker check" marker_ok "$T/$c/marker_none.gds" "$c" "$width"
     if lef_check "$lef" "$c" "$T/$c/lef_check.txt" >>"$T/log" 2>&1; then
         ok "$c: LEF check: $(grep -E '^(pins|obs|size):' "$T/$c/lef_check.txt" | tr '\n' ' ')"
     else

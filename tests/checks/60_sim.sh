@@ -3,7 +3,9 @@
 # spec's typical and slow corners (every input state, every single-input toggle); a model with a wrong
 # function and a layout copy with an inner node cut must both fail that check. The level limit
 # (level_rel): low outputs (VGND lifted) and high outputs (VPWR lowered) 0.95x the tolerance off the
-# rail pass, 1.05x fail.
+# rail pass, 1.05x fail. The quiet-output limit (an output that must not change stays within level_rel
+# of its rail over the whole toggle): a coupling capacitor kicking it 0.90-1.00x the limit passes,
+# 1.00-1.10x fails.
 set -u
 cd "$ROOT"
 BUILD=${BUILD:-$ROOT/build}
@@ -110,6 +112,42 @@ for cell in $cells; do
             fi
         done
     done
+
+    # just inside and just past the quiet-output limit: a capacitor from the input to the output of the
+    # window with the largest quiet excursion (so one of its toggles must leave the output unchanged),
+    # sized by secant steps until the excursion lies 0.90-1.00x (must pass) and 1.00-1.10x (must fail,
+    # as a glitch alone: no level or crossing fault) the level tolerance
+    rep=$T/$cell/$typical/report.md
+    read -r win qout < <(sed -n 's/^quiet outputs: .*(window \([0-9]*\) \([^)]*\)).*/\1 \2/p' "$rep")
+    qin=$(awk -F'|' -v j="$win" '$2 == " " j " " { split($4, f, " "); print f[1] }' "$rep")
+    if [ -z "$qin" ] || [ -z "$qout" ]; then notok "$cell: no quiet window in $rep to couple"; else
+        for side in inside past; do
+            if [ $side = inside ]; then lo=0.90; hi=1.00; else lo=1.00; hi=1.10; fi
+            target=$(echo "puts [expr {($lo + $hi) / 2 * $tol_v}]" | tclsh)
+            c0=0; e0=$(sed -n 's/^quiet outputs: largest excursion from the rail \([0-9.]*\) V.*/\1/p' "$rep"); c1=5
+            for step in 1 2 3 4 5 6; do
+                d=$T/$cell/glitch_${side}_$step
+                mkdir -p "$d"
+                tclsh tests/cases/sim/couple.tcl "$pex" "$cell" "$qin" "$qout" "$c1" "$d/$cell.pex.spice"
+                run_sim "$cell" "$typical" "$d/$cell.pex.spice" "$model" "$d/run"; rc=$?
+                e1=$(sed -n 's/^quiet outputs: largest excursion from the rail \([0-9.]*\) V.*/\1/p' "$d/run/report.md")
+                [ -n "$e1" ] || break
+                awk -v e="$e1" -v t="$tol_v" -v lo=$lo -v hi=$hi 'BEGIN { exit !(e > lo * t && e <= hi * t) }' && break
+                read -r c0 e0 c1 < <(echo "set c [expr {$c1 + ($target - $e1) * ($c1 - $c0) / ($e1 - $e0)}]; puts \"$c1 $e1 [format %.4f [expr {\$c < 0.01 ? 0.01 : \$c}]]\"" | tclsh)
+            done
+            what="$cell: $qout kicked by $c1 fF from $qin, quiet excursion $e1 V against the limit $tol_v V"
+            glitches=$(grep -c 'GLITCH' "$d/run/report.md")
+            if ! awk -v e="$e1" -v t="$tol_v" -v lo=$lo -v hi=$hi 'BEGIN { exit !(e > lo * t && e <= hi * t) }'; then
+                notok "$what: no coupling found with the excursion in ($lo, $hi] x the limit"
+            elif [ $side = inside ] && [ $rc -eq 0 ] && grep -q "^RESULT PASS" "$d/run/report.md"; then
+                ok "$what ($lo-$hi x): passes"
+            elif [ $side = past ] && [ $rc -eq 1 ] && [ "$glitches" -gt 0 ] && ! grep -q 'LEVEL\|CROSSING' "$d/run/report.md"; then
+                ok "$what ($lo-$hi x): fails as a glitch alone ($glitches windows)"
+            else
+                notok "$what ($side): exit $rc, $glitches GLITCH windows ($d/run/report.md)"
+            fi
+        done
+    fi
 
     # damaged: a copy of the layout with the inner node that drives an output cut (its li1 erased)
     d=$T/$cell/cut

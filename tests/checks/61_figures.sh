@@ -25,6 +25,9 @@ bench_rel=$(tclsh scripts/spec.tcl tolerance kit_bench_rel)
 
 for cell in $cells; do
     peer=$(echo "source cells/$cell/function.tcl; puts [dict get \$cell kit_peer]" | tclsh)
+    # the peer's figures: kit/<peer>.tcl, or kit/<peer>_row<N>.tcl beside a row of N (kit_peer_row)
+    tag=$(echo "source scripts/figures/figlib.tcl; puts [figlib::peer_tag [bench::cell_info $cell]]" | tclsh)
+    row=$(echo "source cells/$cell/function.tcl; puts [dict exists \$cell kit_peer_row]" | tclsh)
     kitlib=${peer%%__*}
     R=$T/$cell
     mkdir -p "$R/fig/kit"
@@ -38,9 +41,9 @@ for cell in $cells; do
     if tclsh scripts/figures/measure.tcl -cell "$cell" -netlist "$LIBREF/spice/$cell.pex.spice" -subckt "$cell" \
             -corner "$corner" -mag "cells/$cell/$cell.mag" -dir "$R/run/$cell" -out "$R/fig/$cell.tcl" >"$R/measure.out" 2>&1 \
         && tclsh scripts/figures/measure.tcl -cell "$cell" -netlist "$BUILD/kitref/$peer.pex.spice" -subckt "$peer" \
-            -corner "$corner" -lef "$PDK_ROOT/$PDK/libs.ref/$kitlib/lef/$kitlib.lef" -dir "$R/run/kit" \
-            -out "$R/fig/kit/$peer.tcl" >>"$R/measure.out" 2>&1 \
-        && tclsh scripts/figures/report.tcl -cell "$cell" -fig "$R/fig/$cell.tcl" -kit "$R/fig/kit/$peer.tcl" \
+            -corner "$corner" -lef "$PDK_ROOT/$PDK/libs.ref/$kitlib/lef/$kitlib.lef" -dir "$R/run/kit" -row "$row" \
+            -out "$R/fig/kit/$tag.tcl" >>"$R/measure.out" 2>&1 \
+        && tclsh scripts/figures/report.tcl -cell "$cell" -fig "$R/fig/$cell.tcl" -kit "$R/fig/kit/$tag.tcl" \
             -report "$R/$cell.md" -datasheet "$R/doc/$cell.md" -model "cells/$cell/$cell.v" -truthdir "$R/truth" \
             >>"$R/measure.out" 2>&1; then
         ok "$cell: figures regenerated from measurement beside $peer ($(grep '^measure' "$R/measure.out" | tr '\n' ';'))"
@@ -124,10 +127,10 @@ for cell in $cells; do
     done < <(cases tests/cases/figures/goal_cases.txt)
 
     # the bench: the kit peer measured here agrees with the kit Liberty at the same point
-    tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/fig/kit/$peer.tcl" -dir "$R/liberty" | tee "$R/bench.out"
+    tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/fig/kit/$tag.tcl" -dir "$R/liberty" | tee "$R/bench.out"
     [ "${PIPESTATUS[0]}" -eq 0 ] || fails=$((fails + 1))
     while IFS=';' read -r family factor; do
-        what=$(edit scale "$R/fig/kit/$peer.tcl" "$R/damaged.tcl" "$family" "$factor")
+        what=$(edit scale "$R/fig/kit/$tag.tcl" "$R/damaged.tcl" "$family" "$factor")
         if tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/damaged.tcl" -dir "$R/liberty_damaged" >/dev/null 2>&1; then
             notok "$cell: bench figures with $what x $factor were not caught by the bench check"
         else
@@ -136,7 +139,7 @@ for cell in $cells; do
     done < <(cases tests/cases/figures/bench_damage.txt)
     while IFS=';' read -r family shift passes; do
         rel=$(echo "puts [expr {$shift * $bench_rel}]" | tclsh)
-        what=$(edit setrel "$R/fig/kit/$peer.tcl" "$R/liberty/liberty.tcl" "$R/shifted.tcl" "$family" "$rel")
+        what=$(edit setrel "$R/fig/kit/$tag.tcl" "$R/liberty/liberty.tcl" "$R/shifted.tcl" "$family" "$rel")
         if tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/shifted.tcl" -dir "$R/liberty_shifted" >/dev/null 2>&1; then
             got=yes
         else

@@ -2,7 +2,8 @@
 # Test input of tests/checks/61_figures.sh: damaged and shifted copies of measured figures.
 #   goal CELL FIGDIR OUTDIR FIGURE FACTOR
 #       copy CELL.tcl and kit/PEER.tcl; FIGURE `area` sets the cell's sites to FACTOR x goal_sites,
-#       `delay LI` scales the cell's delays at load LI so its worst is FACTOR x the peer's worst.
+#       `delay LI` scales the cell's delays at load LI so its worst is FACTOR x its goal (the peer's worst,
+#       times goal_delay_ratio where the cell states one).
 #       Prints the figure's name as a FIGURES-PENDING.md row gives it.
 #   scale IN.tcl OUT.tcl FAMILY FACTOR      scale the first value of FAMILY (delay, trans, cin; leak: the leakage)
 #   setrel IN.tcl LIB.tcl OUT.tcl FAMILY REL set the first value of FAMILY to (1 + REL) x LIB's
@@ -14,7 +15,7 @@ switch -- $cmd {
     goal {
         lassign $argv cell figdir outdir figure factor
         set info [bench::cell_info $cell]
-        set peer [dict get $info kit_peer]
+        set peer [figlib::peer_tag $info]
         file mkdir [file join $outdir kit]
         file copy -force [file join $figdir kit $peer.tcl] [file join $outdir kit $peer.tcl]
         set fig [figlib::read_fig [file join $figdir $cell.tcl]]
@@ -26,7 +27,8 @@ switch -- $cmd {
             }
             delay {
                 set li [lindex $figure 1]
-                set f [expr {$factor * [figlib::worst_delay $kit $li] / [figlib::worst_delay $fig $li]}]
+                set r [expr {[dict exists $info goal_delay_ratio] ? [dict get $info goal_delay_ratio] : 1.0}]
+                set f [expr {$factor * $r * [figlib::worst_delay $kit $li] / [figlib::worst_delay $fig $li]}]
                 dict for {arc d} [dict get $fig delay] {
                     if {[lindex $arc 2] == $li} { dict set fig delay $arc [expr {$d * $f}] }
                 }

@@ -1,25 +1,39 @@
-# Figures not yet met
+# Figures not yet met, items not yet built
 
-One row per figure that misses its goal and per item of ../shared/REQUEST.md not yet built; `.ci/run` prints this list. No release while it holds a row.
+One row per figure that misses its goal (from the measured figures, `make update-figures`) and per item of the request not yet built (`spec/request_items.tcl`, every cell, block, view, corner, check and fault case of ../shared/REQUEST.md; `tests/checks/62_request.sh` holds this list to it). `.ci/run` prints this list. No release while it holds a row.
 
-| cell or block | figure | goal | measured | report |
+| item | what is missing | goal | measured | where |
 |---|---|---|---|---|
-| vadda_sfa1_1 | not built | 22-transistor corner adder through every sign-off step, beside fa_1 after extraction | - | ../shared/REQUEST.md, central cells |
-| vadda_sfa2_1 | not built | 20-transistor adder through every sign-off step, beside fa_1 after extraction | - | ../shared/REQUEST.md, central cells |
-| vadda_pp4_1 | not built | four-bit partial-product row sharing one NMOS on the multiplier bit | - | ../shared/REQUEST.md, central cells |
-| simplified 4x4 block | not built | SFA1, SFA2 and pp4 routed; 256 pairs on gate-level and routed netlists; 356 extracted transistors | - | ../shared/REQUEST.md, how we will know it works |
-| simplified 4x4 block | fault case not built | SFA1 with A and B swapped breaks the product | - | ../shared/REQUEST.md, how we will know it works |
-| both 4x4 blocks | figure not measured | P6 delay of the 1111/0000 toggle and average power, tt and ss | - | ../shared/REQUEST.md, how we will know it works |
-| row-cell block | not built | a routed block that uses every row cell, merged GDS through DRC and LVS | - | ../shared/REQUEST.md, CI |
-| vadda_inv_1, vadda_buf_1 | not built | inverter and buffer | - | ../shared/REQUEST.md, next cells |
-| vadda_fa_2 | not built | full adder, drive 2 | - | ../shared/REQUEST.md, next cells |
-| vadda_and2_1 | not built | the conventional AND2 | - | ../shared/REQUEST.md, next cells |
-| vadda_tie, vadda_fill | not built | tie and fill cells, with a stated DC or transient test | - | ../shared/REQUEST.md, next cells and CI |
-| vadda D flip-flop | not built | low-clock-load DFF with its Liberty arcs: CLK pin capacitance and clock energy per cycle beside dfxtp_1 | - | ../shared/REQUEST.md, next cells |
-| registered block | not built | operand and product registers with the Vadda DFF | - | ../shared/REQUEST.md, next cells |
-| ff_n40C_1v95 | corner not characterized | Liberty at the fast corner (the spec names it) | - | spec/signoff.tcl |
-| 4:2 compressor, bridge-style and high-speed adders | not built | later phase 1 | - | ../shared/REQUEST.md, later work |
-| Tcl array generator | not built | 8x8 and 16x16 arrays | - | ../shared/REQUEST.md, later work |
-| extraction study | not built | how much of the speed gain survives extraction at larger widths | - | ../shared/REQUEST.md, later work |
+| vadda_sfa1_1 | not built | SFA1, 22-transistor corner adder, COUT = A(B+CIN), SUM = (A+B+CIN)!COUT + B CIN, through every check | - | REQUEST.md, central cells |
+| vadda_sfa2_1 | not built | SFA2, 20-transistor adder, COUT = AB + CIN, SUM = (A+B)(!COUT + A CIN), through every check | - | REQUEST.md, central cells |
+| vadda_pp4_1 | not built | four-bit partial-product row sharing one NMOS on the multiplier bit, through every check | - | REQUEST.md, central cells |
+| mul4x4_simplified | not built | the simplified 4x4 array: SFA1, SFA2 and pp4 rows routed with the other central cells, signed off | - | REQUEST.md, central cells |
+| vadda_inv_1 | not built | inverter, through every check | - | REQUEST.md, next cells |
+| vadda_buf_1 | not built | buffer, through every check | - | REQUEST.md, next cells |
+| vadda_fa_2 | not built | full adder, drive 2, through every check | - | REQUEST.md, next cells |
+| vadda_and2_1 | not built | the conventional AND2, through every check | - | REQUEST.md, next cells |
+| vadda_tie_1 | not built | tie cell (HI and LO), through every check | - | REQUEST.md, next cells |
+| vadda_fill_1 | not built | fill cell, through every check | - | REQUEST.md, next cells |
+| vadda_dff_1 | not built | low-clock-load D flip-flop for the operand and product registers, through every check | - | REQUEST.md, next cells |
+| vadda_dff_1.arcs | not built | the flip-flop's Liberty arcs (clock to Q, setup, hold, clock pin) checked in CI | - | REQUEST.md, CI |
+| mul4x4_registered | not built | the 4x4 array with operand and product registers of vadda_dff_1 | - | REQUEST.md, next cells |
+| vadda_dff_1.figures | not built | clock-pin capacitance and internal clock energy per cycle beside sky130_fd_sc_hd__dfxtp_1 | - | REQUEST.md, next cells |
+| vadda_sfa1_1.figures | not built | SFA1 beside sky130_fd_sc_hd__fa_1 after extraction | - | REQUEST.md, next cells |
+| vadda_sfa2_1.figures | not built | SFA2 beside sky130_fd_sc_hd__fa_1 after extraction | - | REQUEST.md, next cells |
+| vadda_cmp42_1 | not built | 4:2 compressor | - | REQUEST.md, later work |
+| vadda_bfa_1 | not built | bridge-style full adder | - | REQUEST.md, later work |
+| vadda_hsfa_1 | not built | high-speed full adder | - | REQUEST.md, later work |
+| array_generator | not built | a Tcl generator of the array | - | REQUEST.md, later work |
+| mul8x8 | not built | 8x8 array from the generator | - | REQUEST.md, later work |
+| mul16x16 | not built | 16x16 array from the generator | - | REQUEST.md, later work |
+| extraction_study | not built | how much of the speed gain survives extraction at larger widths | - | REQUEST.md, later work |
+| check.reduced_models | not built | SFA1 and SFA2 Verilog models describe their own reduced functions, proven against the extraction | - | REQUEST.md, how we will know it works |
+| fault.sfa1_swap_block | not built | SFA1 with A and B swapped in the block breaks the product | - | REQUEST.md, how we will know it works |
+| check.count_356 | not built | 356 extracted transistors in the simplified array | - | REQUEST.md, how we will know it works |
+| figure.p6_power | not built | P6 delay of the 1111/0000 toggle and average power of both arrays at tt and ss | - | REQUEST.md, how we will know it works |
+| check.no_logic | not built | a stated DC or transient test for the cells with no logic (tie, fill) | - | REQUEST.md, CI |
+| fault.asymmetric_swap | not built | two inputs of an asymmetric cell swapped (SFA1 A and B in LVS) is caught | - | REQUEST.md, CI |
+| ff_n40C_1v95 | not built | Liberty at the fast corner the spec names | - | spec/signoff.tcl, corners |
+| check.pin_access | not built | OpenROAD pin access: two or more access points on every signal pin of every cell | - | issue 7, pin access |
 | vadda_fa_1 | area | <= 15 sites | 16.00 sites | reports/vadda_fa_1.md |
 | vadda_ha_1 | area | <= 9 sites | 10.00 sites | reports/vadda_ha_1.md |
