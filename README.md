@@ -22,6 +22,8 @@ and `make block-report` copy regenerated LEF/Liberty, cell reports and the block
 Rows 2.72 um on the 0.46 um `unithd` site, 0.48 um met1 rails shared by abutment, signal pins on li1,
 the standard-cell marker (`areaid.sc`, from Magic's `MASKHINTS_STDCELL`), no taps inside a cell (the
 kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` does that), devices `nfet_01v8` and `pfet_01v8_hvt`.
+`tests/checks/30_views.sh` holds each LEF's rails to exactly the spec's `rail_width` across the cell
+and the GDS marker (81/4) to exactly the cell's boundary; 31_lvs holds the devices to the two models.
 
 ## Where things are
 | path | what |
@@ -40,13 +42,27 @@ kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` does that), devices `nfet_01v8` and `pfet
 | `tests/checks/` | the tests, run by `tests/run.tcl`; inputs in `tests/cases/` |
 | `build/libs.ref/vadda/` | generated views (ignored), shaped like the kit's libs.ref: mag gds lef lib cdl spice verilog doc |
 
+## The one list
+`FIGURES-PENDING.md` holds every figure not yet met and every item of the request not yet built, and
+nothing else. The request's items are in `spec/request_items.tcl`: each cell with the name it gets,
+each block, view, corner, check and fault case, with the stretch of the request that asks for it
+(copied exactly from `tests/fixtures/REQUEST.md`, itself a copy of `../shared/REQUEST.md`) and the
+evidence that it is built and checked (the cell in `CELLS` with its committed LEF, Liberty and
+report; a block variant; a test that checks it). `tests/checks/62_request.sh` fails when a word of
+the request lies in no item's or narrative quote, when an item is neither built nor a `not built`
+row, and when a row names something built; `make update-figures` rewrites the rows from the items and
+the measured figures.
+
 ## Sign-off of a cell
 Magic DRC `drc(full)` on the lone cell (only the tap rules nwell.4, LU.2, LU.3 may show) and on an
 abutment array with kit tap cells, the cell normal and mirrored, kit cells on both sides and a flipped
 second row (zero); the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid (zero); Netgen
 LVS of the Magic extraction against the hand-written schematic (unique match) and the device count;
 ngspice on the extraction with parasitic capacitance (C only, no R: Magic's `extresist` double-counts
-coupling in this version) at tt and ss against the Verilog model; a KLayout XOR against every kit cell
+coupling in this version) at tt and ss against the Verilog model (every state settles within the
+spec's `level_rel` of its rail, every single-input toggle crosses 50 % once on each output that must
+change, and an output that must not change stays within `level_rel` of its rail over the whole toggle:
+no glitch); a KLayout XOR against every kit cell
 of the same size; Liberty at tt_025C_1v80 and ss_100C_1v60 read by OpenSTA, re-simulated by the
 independent bench; the committed LEF and Liberty against the regenerated ones. Each check has damaged
 copies, made at test time, that must fail.
