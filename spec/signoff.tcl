@@ -59,3 +59,11 @@ dict set spec tolerance figures_liberty_rel 0.05 ;# a cell on the figures bench 
 
 # the template's devices: the only FET models the simulations load (scripts/spice/models.tcl)
 dict set spec library devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
+
+# pin access (scripts/openroad/pin_access.tcl): OpenROAD's pin-access analysis on the flow's sky130hd
+# tracks and routing layers; every signal pin of a cell has at least min_points access points in each
+# orientation, beside the kit cells named (a tap cell, then a logic cell); kit peers are measured in kit_orients
+dict set spec pinaccess min_points 2
+dict set spec pinaccess orients {N FN FS S}
+dict set spec pinaccess kit_orients {N}
+dict set spec pinaccess neighbors {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__and2_1}

@@ -15,8 +15,9 @@ Both need the machine's EDA tools (Magic, Netgen, KLayout with `$PYTHON_EXE`, ng
 Verilog, OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`) and the kit in `$PDK_ROOT` (default
 `/opt/pdk`, `PDK=sky130A`); what Debian serves (tcllib) is installed by `make` when missing.
 An unknown kit stops at once: `PDK=nokit make` exits with `process kit 'nokit' not found`.
-`.ci/run` prints `FIGURES-PENDING.md` and runs `make test`. `make update-views`, `make update-figures`
-and `make block-report` copy regenerated LEF/Liberty, cell reports and the block report into the tree.
+`.ci/run` prints `FIGURES-PENDING.md` and runs `make test`. `make update-views`, `make update-figures`,
+`make update-pinaccess` and `make block-report` copy regenerated LEF/Liberty, cell reports, the pin-access
+report and the block report into the tree.
 
 ## Template
 Rows 2.72 um on the 0.46 um `unithd` site, 0.48 um met1 rails shared by abutment, signal pins on li1,
@@ -29,6 +30,7 @@ kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` does that), devices `nfet_01v8` and `pfet
 | `spec/signoff.tcl` | the one spec: corners and RC rules, SDC, derates, limits, table indices, thresholds, tolerances |
 | `cells/<cell>/` | the hand-placed `.mag`, the placement script that draws it, the hand-written schematic, the functional Verilog, `function.tcl` |
 | `scripts/magic/` | Magic batch scripts: drawing procedures, GDS, LEF, extraction (LVS; parasitic C), DRC, abutment array |
+| `scripts/openroad/` | pin access (OpenROAD `pin_access` on a test placement from LEF) and met1 use, its gate and report |
 | `scripts/klayout/`, `scripts/netgen/` | KLayout DRC with the kit's deck, XOR against kit cells, LEF pin check; Netgen LVS |
 | `scripts/spice/` | the kit's models of a process narrowed to the template's FETs, read by every ngspice deck |
 | `scripts/char/`, `scripts/verilog/` | the Tcl characterizer (one ngspice session per corner) and Liberty writer; Verilog specify from Liberty |
@@ -48,7 +50,11 @@ LVS of the Magic extraction against the hand-written schematic (unique match) an
 ngspice on the extraction with parasitic capacitance (C only, no R: Magic's `extresist` double-counts
 coupling in this version) at tt and ss against the Verilog model; a KLayout XOR against every kit cell
 of the same size; Liberty at tt_025C_1v80 and ss_100C_1v60 read by OpenSTA, re-simulated by the
-independent bench; the committed LEF and Liberty against the regenerated ones. Each check has damaged
+independent bench; the committed LEF and Liberty against the regenerated ones; OpenROAD's own pin-access
+analysis (`pin_access`, sky130hd tracks, routing layers met1-met5) on the cell placed from LEF in N, FN,
+FS and S between kit cells finds at least two access points on every signal pin, and no OBS lies over a
+signal pin (the analysis does not see an OBS on li1); `reports/pin_access.md` holds the points of every
+pin and the met1 use beside the kit peer. Each check has damaged
 copies, made at test time, that must fail.
 
 ## Liberty conventions
