@@ -45,7 +45,14 @@ proc route {json rpt out} {
         error "no detailedroute__route__drc_errors in $json"
     }
     set f [open $rpt]; set items [regexp -all -line {^\s*violation type:} [read $f]]; close $f
-    write_result $out [list "router_violations $metric" "router_report_items $items"]
+    # the routed wire (the flow's metrics) and its met1 share (the router's log beside them)
+    foreach key {wirelength vias} {
+        if {![regexp "\"detailedroute__route__$key\"\\s*:\\s*(\\d+)" $text -> $key]} { error "no detailedroute__route__$key in $json" }
+    }
+    set f [open [file rootname $json].log]; set log [read $f]; close $f
+    if {![regexp {Total wire length on LAYER met1 = (\d+) um} $log -> met1]} { error "no met1 wire length in [file rootname $json].log" }
+    write_result $out [list "router_violations $metric" "router_report_items $items" \
+                           "route_wirelength_um $wirelength" "route_met1_um $met1" "route_vias $vias"]
 }
 
 proc magic_drc {gds work out} {

@@ -124,6 +124,9 @@ lappend lines [row "logic area (cells, no fill/tap)" {set _ "[value $::r($v,cell
 lappend lines [row "transistors in logic cells (extracted)" {value $::r($v,transistors) logic_transistors}]
 lappend lines [row "transistors in fill/tap/decap cells" {value $::r($v,transistors) physical_only_transistors}]
 lappend lines [row "detailed-router violations" {zero_or [value $::r($v,route) router_violations]}]
+lappend lines [row "routed wire (of it on met1), vias" {
+    format "%d um (%d um), %d" [value $::r($v,route) route_wirelength_um] [value $::r($v,route) route_met1_um] [value $::r($v,route) route_vias]
+}]
 lappend lines [row "Magic DRC, drc(full)" {zero_or [value $::r($v,magic_drc) total]}]
 lappend lines [row "KLayout DRC, sky130A_mr.drc feol/beol/offgrid" {zero_or [value $::r($v,klayout_drc) total]}]
 lappend lines [row "LVS, Magic extraction vs Netgen" {value $::r($v,lvs) lvs}]

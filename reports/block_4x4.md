@@ -25,6 +25,7 @@ input delay 0.0 ns, output delay 0.0 ns, 5.0 fF on every output.
 | transistors in logic cells (extracted) | 376 | 376 |
 | transistors in fill/tap/decap cells | 0 | 0 |
 | detailed-router violations | 0 (clean) | 0 (clean) |
+| routed wire (of it on met1), vias | 584 um (185 um), 192 | 556 um (201 um), 212 |
 | Magic DRC, drc(full) | 0 (clean) | 0 (clean) |
 | KLayout DRC, sky130A_mr.drc feol/beol/offgrid | 0 (clean) | 0 (clean) |
 | LVS, Magic extraction vs Netgen | match | match |
