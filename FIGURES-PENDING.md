@@ -34,6 +34,5 @@ One row per figure that misses its goal (from the measured figures, `make update
 | check.no_logic | not built | a stated DC or transient test for the cells with no logic (tie, fill) | - | REQUEST.md, CI |
 | fault.asymmetric_swap | not built | two inputs of an asymmetric cell swapped (SFA1 A and B in LVS) is caught | - | REQUEST.md, CI |
 | ff_n40C_1v95 | not built | Liberty at the fast corner the spec names | - | spec/signoff.tcl, corners |
-| check.pin_access | not built | OpenROAD pin access: two or more access points on every signal pin of every cell | - | issue 7, pin access |
 | vadda_fa_1 | area | <= 15 sites | 16.00 sites | reports/vadda_fa_1.md |
 | vadda_ha_1 | area | <= 9 sites | 10.00 sites | reports/vadda_ha_1.md |
