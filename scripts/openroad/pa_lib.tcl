@@ -1,5 +1,6 @@
 # Reading the result file of pin_access.tcl (one Tcl list per line) into a dict:
 #   cell {name W H}  orients {...}  signal {...}  met1 {pins obs total rails cellarea}
+#   met1tracks {{track ys} {free track ys}} (horizontal met1 tracks across the cell, um)
 #   met1pin {PIN area ...}  overlap {{PIN layer area} ...}  error {{ORIENT message} ...}
 #   place {ORIENT {insts phases}}  pin {ORIENT {PIN {count points nopref}}}
 source [file join [file dirname [file normalize [info script]]] .. .. spec signoff.tcl]
@@ -16,6 +17,7 @@ proc pa::read {file} {
             setup   { dict set r setup $rest }
             met1    { dict set r met1 $rest }
             met1pin { dict set r met1pin [lindex $rest 0] [lindex $rest 1] }
+            met1tracks { dict set r met1tracks $rest }
             overlap { dict lappend r overlap $rest }
             error   { dict lappend r error $rest }
             place   { lassign $rest o insts phases; dict set r place $o [list $insts $phases] }
@@ -24,7 +26,7 @@ proc pa::read {file} {
         }
     }
     close $f
-    foreach k {cell orients signal met1} {
+    foreach k {cell orients signal met1 met1tracks} {
         if {![dict exists $r $k]} { error "pa::read: $file has no '$k' record" }
     }
     return $r

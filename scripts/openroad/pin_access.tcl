@@ -137,6 +137,26 @@ odb::dbRow_create $block row1 $site 0 $rh MX HORIZONTAL $nsites $sw
 source $::env(PLATFORM)/make_tracks.tcl
 set_routing_layers -signal $::env(LAYERS)
 lassign [[$block findTrackGrid $met1] getGridPatternX 0] -> -> pitch
+# met1's horizontal tracks across the cell (a router's wire over it): a track is free when a wire of
+# met1's width along it, the whole cell long, keeps met1's spacing from every met1 shape of the master
+# (OBS, signal pins, rails)
+lassign [[$block findTrackGrid $met1] getGridPatternY 0] y0 ny ystep
+set hw [expr {[$met1 getWidth] / 2}]
+set sp [$met1 getSpacing]
+set m1 [concat $obs $pins $rails]
+set free {}; set tracks {}
+for {set k 0} {$k < $ny} {incr k} {
+    set y [expr {$y0 + $k * $ystep}]
+    if {$y - $hw < 0 || $y + $hw > $H} continue
+    lappend tracks [um $y]
+    set ok 1
+    foreach r $m1 {
+        lassign $r -  ry0 - ry1
+        if {$ry0 < $y + $hw + $sp && $ry1 > $y - $hw - $sp} { set ok 0; break }
+    }
+    if {$ok} { lappend free [um $y] }
+}
+puts $out [list met1tracks $tracks $free]
 set gap 0
 if {(($x1 + $cw + $lw + $tw) - $x1) % $pitch == 0} { set gap $sw }
 

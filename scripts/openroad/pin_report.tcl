@@ -71,15 +71,19 @@ foreach {r k} $pairs {
 lappend L "" "## met1 inside the cell outline, rails apart" ""
 lappend L "Union of the met1 OBS and signal-pin shapes of the LEF (odb dbMaster, dbMTerm, dbBox), VPWR and VGND"
 lappend L "left out; as a share of the cell area and of the area between the rails (the cell area less the"
-lappend L "rails' met1 inside the outline)."
+lappend L "rails' met1 inside the outline). Free met1 tracks: the platform's horizontal met1 tracks inside"
+lappend L "the outline on which a minimum-width met1 wire across the whole cell keeps met1 spacing from every"
+lappend L "met1 shape of the LEF (a route over the cell without a via)."
 lappend L ""
-lappend L "| cell | cell area (um2) | met1 (um2) | % of the cell area | % between the rails | met1 in signal pins (um2) | met1 OBS (um2) |"
-lappend L "|---|---|---|---|---|---|---|"
+lappend L "| cell | cell area (um2) | met1 (um2) | % of the cell area | % between the rails | met1 in signal pins (um2) | met1 OBS (um2) | free horizontal met1 tracks (y, um) |"
+lappend L "|---|---|---|---|---|---|---|---|"
 foreach {r k} $pairs {
     foreach x [list $r $k] {
         if {![llength $x]} continue
         lassign [met1 $x] pins obs total pc pr rails area
-        lappend L [format "| %s | %.3f | %.3f | %.1f | %.1f | %.3f | %.3f |" [name $x] $area $total $pc $pr $pins $obs]
+        lassign [dict get $x met1tracks] tracks free
+        lappend L [format "| %s | %.3f | %.3f | %.1f | %.1f | %.3f | %.3f | %d of %d%s |" [name $x] $area $total $pc $pr $pins $obs \
+                       [llength $free] [llength $tracks] [expr {[llength $free] ? ": [join $free { }]" : ""}]]
     }
 }
 lappend L ""

@@ -40,14 +40,16 @@ Gate: pass (fewest access points on a pin: 3; OBS over a signal pin: 0).
 
 Union of the met1 OBS and signal-pin shapes of the LEF (odb dbMaster, dbMTerm, dbBox), VPWR and VGND
 left out; as a share of the cell area and of the area between the rails (the cell area less the
-rails' met1 inside the outline).
+rails' met1 inside the outline). Free met1 tracks: the platform's horizontal met1 tracks inside
+the outline on which a minimum-width met1 wire across the whole cell keeps met1 spacing from every
+met1 shape of the LEF (a route over the cell without a via).
 
-| cell | cell area (um2) | met1 (um2) | % of the cell area | % between the rails | met1 in signal pins (um2) | met1 OBS (um2) |
-|---|---|---|---|---|---|---|
-| vadda_fa_1 | 20.019 | 2.955 | 14.8 | 17.9 | 0.000 | 2.955 |
-| sky130_fd_sc_hd__fa_1 | 20.019 | 2.168 | 10.8 | 13.2 | 1.558 | 0.611 |
-| vadda_ha_1 | 12.512 | 0.000 | 0.0 | 0.0 | 0.000 | 0.000 |
-| sky130_fd_sc_hd__ha_1 | 12.512 | 0.000 | 0.0 | 0.0 | 0.000 | 0.000 |
+| cell | cell area (um2) | met1 (um2) | % of the cell area | % between the rails | met1 in signal pins (um2) | met1 OBS (um2) | free horizontal met1 tracks (y, um) |
+|---|---|---|---|---|---|---|---|
+| vadda_fa_1 | 20.019 | 2.955 | 14.8 | 17.9 | 0.000 | 2.955 | 0 of 8 |
+| sky130_fd_sc_hd__fa_1 | 20.019 | 2.168 | 10.8 | 13.2 | 1.558 | 0.611 | 3 of 8: 0.510 1.870 2.210 |
+| vadda_ha_1 | 12.512 | 0.000 | 0.0 | 0.0 | 0.000 | 0.000 | 6 of 8: 0.510 0.850 1.190 1.530 1.870 2.210 |
+| sky130_fd_sc_hd__ha_1 | 12.512 | 0.000 | 0.0 | 0.0 | 0.000 | 0.000 | 6 of 8: 0.510 0.850 1.190 1.530 1.870 2.210 |
 
 vadda_fa_1 uses 1.36x the met1 of sky130_fd_sc_hd__fa_1.
 vadda_ha_1 uses 0.000 um2 of met1, sky130_fd_sc_hd__ha_1 none.
