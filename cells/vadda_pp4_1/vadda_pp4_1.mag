@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797478039
+timestamp 1797478356
 << checkpaint >>
 rect -1260 1842 2824 1852
 rect -1298 -999 2862 1842
@@ -225,6 +225,9 @@ rect 270 260 300 297
 rect 390 287 420 333
 rect 575 287 605 333
 rect 679 307 709 333
+rect 767 287 797 333
+rect 863 287 893 333
+rect 967 307 997 333
 rect 390 271 444 287
 rect 75 216 85 250
 rect 119 216 129 250
@@ -240,42 +243,39 @@ rect 571 271 625 287
 rect 571 237 581 271
 rect 615 237 625 271
 rect 571 221 625 237
+rect 755 271 809 287
+rect 755 237 765 271
+rect 799 237 809 271
+rect 755 221 809 237
+rect 851 271 905 287
+rect 851 237 861 271
+rect 895 237 905 271
+rect 1053 265 1083 333
+rect 1157 307 1187 333
+rect 851 221 905 237
+rect 1025 255 1091 265
+rect 1243 260 1273 297
+rect 1454 266 1484 297
+rect 1025 221 1041 255
+rect 1075 221 1091 255
 rect 80 177 110 200
 rect 270 177 300 206
 rect 390 193 420 221
 rect 575 131 605 221
-rect 767 219 797 333
-rect 863 287 893 333
-rect 967 307 997 333
-rect 851 271 905 287
-rect 851 237 861 271
-rect 895 237 905 271
-rect 851 221 905 237
-rect 755 203 809 219
-rect 755 169 765 203
-rect 799 169 809 203
-rect 755 153 809 169
-rect 767 131 797 153
+rect 767 131 797 221
 rect 863 131 893 221
-rect 1053 219 1083 333
-rect 1157 307 1187 333
-rect 1243 260 1273 297
-rect 1454 266 1484 297
+rect 1025 211 1091 221
 rect 1225 250 1291 260
-rect 1031 203 1085 219
 rect 1225 216 1241 250
 rect 1275 216 1291 250
+rect 1053 131 1083 211
 rect 1225 206 1291 216
 rect 1435 250 1489 266
 rect 1435 216 1445 250
 rect 1479 216 1489 250
-rect 1031 169 1041 203
-rect 1075 169 1085 203
 rect 1243 177 1273 206
 rect 1435 200 1489 216
 rect 1454 177 1484 200
-rect 1031 153 1085 169
-rect 1053 131 1083 153
 rect 80 21 110 47
 rect 270 21 300 47
 rect 390 21 420 47
@@ -290,11 +290,11 @@ rect 85 216 119 250
 rect 268 216 302 250
 rect 400 237 434 271
 rect 581 237 615 271
+rect 765 237 799 271
 rect 861 237 895 271
-rect 765 169 799 203
+rect 1041 221 1075 255
 rect 1241 216 1275 250
 rect 1445 216 1479 250
-rect 1041 169 1075 203
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -366,15 +366,16 @@ rect 397 221 434 237
 rect 581 221 615 237
 rect 268 187 302 216
 rect 697 187 731 363
-rect 929 323 963 363
+rect 765 271 799 323
+rect 765 221 799 237
 rect 857 271 895 323
-rect 268 153 650 187
-rect 718 153 731 187
-rect 765 203 799 255
 rect 857 237 861 271
 rect 857 221 895 237
-rect 929 289 944 323
-rect 765 153 799 169
+rect 929 255 963 363
+rect 1041 255 1075 323
+rect 929 221 956 255
+rect 268 153 650 187
+rect 718 153 731 187
 rect 17 101 69 119
 rect 17 67 35 101
 rect 17 51 69 67
@@ -389,7 +390,8 @@ rect 431 51 465 67
 rect 616 101 650 153
 rect 616 51 650 67
 rect 697 117 731 153
-rect 929 117 963 289
+rect 929 117 963 221
+rect 1041 205 1075 221
 rect 1109 255 1143 363
 rect 1318 341 1351 375
 rect 1284 325 1351 341
@@ -397,8 +399,6 @@ rect 1495 375 1547 443
 rect 1529 341 1547 375
 rect 1495 325 1547 341
 rect 1241 255 1275 266
-rect 1041 203 1075 255
-rect 1041 153 1075 169
 rect 1109 250 1275 255
 rect 1109 221 1241 250
 rect 1109 117 1143 221
@@ -465,8 +465,8 @@ rect 1317 527 1351 561
 rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 85 216 119 250
+rect 956 221 990 255
 rect 684 153 718 187
-rect 944 289 978 323
 rect 431 101 465 117
 rect 431 83 465 101
 rect 1445 216 1479 250
@@ -512,25 +512,24 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1564 561
 rect 0 496 1564 527
-rect 938 323 984 335
-rect 938 289 944 323
-rect 978 320 984 323
-rect 978 292 1485 320
-rect 978 289 984 292
-rect 938 277 984 289
 rect 79 250 125 262
 rect 79 216 85 250
 rect 119 216 125 250
 rect 79 184 125 216
-rect 1439 250 1485 292
-rect 1439 216 1445 250
-rect 1479 216 1485 250
-rect 1439 204 1485 216
+rect 950 255 996 267
+rect 950 221 956 255
+rect 990 221 996 255
 rect 672 187 730 193
 rect 672 184 684 187
 rect 79 156 684 184
 rect 672 153 684 156
 rect 718 153 730 187
+rect 950 184 996 221
+rect 1439 250 1485 262
+rect 1439 216 1445 250
+rect 1479 216 1485 250
+rect 1439 184 1485 216
+rect 950 156 1485 184
 rect 672 147 730 153
 rect 419 117 477 123
 rect 419 83 431 117
@@ -565,11 +564,11 @@ rect 1443 -17 1501 17
 rect 1535 -17 1564 17
 rect 0 -48 1564 -17
 << labels >>
-rlabel locali 765 153 799 187 0 A0
+rlabel locali 765 289 799 323 0 A0
 port 1 nsew signal input
 rlabel locali 581 289 615 323 0 A1
 port 2 nsew signal input
-rlabel locali 1041 153 1075 187 0 A2
+rlabel locali 1041 289 1075 323 0 A2
 port 3 nsew signal input
 rlabel locali 857 289 891 323 0 A3
 port 4 nsew signal input

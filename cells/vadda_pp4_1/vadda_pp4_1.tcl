@@ -13,9 +13,10 @@
 #   li1 bar on B*'s column in the channel.
 # n1, n2 (inner inverters) reach their inverter gates on li1, over the B columns (n1 wraps A1: its
 #   P contact is left of A1, its N contact right of it, joined through I1's gate contact); n0, n3
-#   (outer inverters) on met1 (rows 0.85 and 1.53); s on met1 along the bottom.
-# Channel rows (li1 / met1 tracks): 0.85, 1.19, 1.53. Each input pin is a vertical li1 bar over two
-# of them on an li1 track x; the outputs are li1 along the diffusion edges.
+#   (outer inverters) on met1, both on row 0.85; s on met1 along the bottom.
+# Channel rows (li1 / met1 tracks): 0.85, 1.19, 1.53. Each input pin is a vertical li1 bar over rows
+# 1.19 and 1.53 on an li1 track x, clear of met1 (row 0.85 has the s pads 0.12 below its via pads);
+# the outputs are li1 along the diffusion edges.
 # Width: the N row sets it (four strips: one break more than the P row has, under B0, B3 and B2 the
 # breaks cost 0.09 um each); B* at 0.73 um needs its diffusion 0.25 past it on both sides and 0.19 from
 # I1's and A1's gate contacts, which puts 0.46 um between B* and A1 over the 16-site placement.
@@ -158,10 +159,9 @@ PC 1.34 1.08 0.08 0.05        ;# I1 (n1)
 PC 2.00 1.185                 ;# B on B*'s column
 R poly [gl B1] 1.105 2.22 1.435
 PC 2.905 1.185                ;# A1, right of its column (n1's P contact on its left)
-PC 3.825 0.845                ;# A0
+PC 3.825 1.185                ;# A0
 PC 4.305 1.185                ;# A3
-PC 5.205 0.845                ;# A2, left of its column (n2 on its right)
-R poly 5.205 0.765 [gr A2] 1.095
+PC 5.205 1.105 0.08 0.05       ;# A2, left of its column (n2 on its right), 0.21 below B3's column
 PC [expr {[gl I2] - 0.01}] 1.08 0.08 0.05   ;# I2 (n2)
 PC [expr {$W - 0.595}] 1.08   ;# I3 (n3), pad left of the column (X3's li1 on the right)
 
@@ -169,9 +169,9 @@ PC [expr {$W - 0.595}] 1.08   ;# I3 (n3), pad left of the column (X3's li1 on th
 R locali 1.985 1.105 2.17 1.615               ;# B
 R locali 1.92 1.185 2.25 1.355                ;#   licon enclosure
 R locali 2.905 1.105 3.075 1.615              ;# A1
-R locali 3.825 0.765 3.995 1.275              ;# A0
+R locali 3.825 1.105 3.995 1.615              ;# A0
 R locali 4.285 1.105 4.475 1.615              ;# A3
-R locali 5.205 0.765 5.375 1.275              ;# A2
+R locali 5.205 1.025 5.375 1.615              ;# A2
 
 # ---- n1: I1's gate (vertical at its contact), row 0.85 to its N contact, row 1.87 to its P contact ----
 R locali 1.34 0.765 1.51 1.955
@@ -199,27 +199,28 @@ R locali 0.425 1.0 0.595 1.33
 CUT viali 0.425 1.08
 R metal1 0.395 0.78 0.625 1.31
 R metal1 0.395 0.78 [expr {$x + 0.04}] 0.92
-# ---- n3: vertical (0.125 right, past A3's bar), met1 on row 1.53 to I3's gate ----
+# ---- n3: vertical (0.125 right, past A3's bar), a stub on row 1.19 to its mcon (0.265 clear of A3's
+# and A2's access points), met1 down to row 0.85 and on to I3's gate ----
 set x $xn3
 R locali $x 0.255 [expr {$x + 0.295}] 0.585
 R locali [expr {$x + 0.125}] 0.255 [expr {$x + 0.295}] 2.145
 R locali $x 1.815 [expr {$x + 0.295}] 2.145
-R locali [expr {$x + 0.125}] 1.445 [expr {$x + 0.37}] 1.615
-CUT viali [expr {$x + 0.2}] 1.445
-R metal1 [expr {$x + 0.17}] 1.385 [expr {$x + 0.4}] 1.675
+R locali [expr {$x + 0.125}] 1.105 [expr {$x + 0.43}] 1.275
+CUT viali [expr {$x + 0.26}] 1.105
+R metal1 [expr {$x + 0.23}] 0.78 [expr {$x + 0.46}] 1.335
 set xI3 [expr {$W - 0.595}]
 R locali $xI3 1.0 [expr {$xI3 + 0.17}] 1.33
 CUT viali $xI3 1.08
-R metal1 [expr {$xI3 - 0.03}] 1.02 [expr {$xI3 + 0.2}] 1.60
-R metal1 [expr {$x + 0.17}] 1.46 [expr {$xI3 + 0.2}] 1.60
+R metal1 [expr {$xI3 - 0.03}] 0.78 [expr {$xI3 + 0.2}] 1.31
+R metal1 [expr {$x + 0.23}] 0.78 [expr {$xI3 + 0.2}] 0.92
 
 # ---- wells ----
 R pwell 0 -0.085 $W 1.005
 
 # ---- ports (index order = subcircuit pin order), each label on a routing-grid point ----
-PIN A0 1 locali 3.825 0.765 3.995 0.935 input signal
+PIN A0 1 locali 3.825 1.445 3.995 1.615 input signal
 PIN A1 2 locali 2.905 1.445 3.075 1.615 input signal
-PIN A2 3 locali 5.205 0.765 5.375 0.935 input signal
+PIN A2 3 locali 5.205 1.445 5.375 1.615 input signal
 PIN A3 4 locali 4.285 1.445 4.455 1.615 input signal
 PIN B 5 locali 1.985 1.445 2.155 1.615 input signal
 PIN VGND 6 metal1 0.145 -0.085 0.315 0.085 bidirectional ground abutment

@@ -5,7 +5,7 @@
 #   restore  types painted back in the same box (an erased contact takes its pads with it)
 #   why      what the edit breaks
 dict set damage contact_pc {
-    type polycont box {3.825 0.845 3.995 1.015} restore {poly locali}
+    type polycont box {3.825 1.185 3.995 1.355} restore {poly locali}
     why "the only poly contact of A0 removed: the A0 gates (PMOS and NMOS) float"
 }
 dict set damage contact_ndiff {
