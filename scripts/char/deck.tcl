@@ -159,39 +159,41 @@ proc deck::cell_control {cell circuit spec corner} {
         }
         lappend L "  tran \$&tmax \$&tstop 0 \$&tmax"
         set keys {}
+        # every measured or computed vector is named m_<key>: a bare key (x1, y2, ...) would shadow the
+        # voltage of a node of that name (an output pin X1 makes v(X1) the measured time x1)
         foreach h {1 2} from {t0 t2} to {t2 t4} edge {rise fall} {
-            lappend L "  meas tran x$h when v($in)=\$&vth $edge=1"
-            lappend L "  meas tran q$h integ i([deck::srcname $in]) from=\$&$from to=\$&$to"
+            lappend L "  meas tran m_x$h when v($in)=\$&vth $edge=1"
+            lappend L "  meas tran m_q$h integ i([deck::srcname $in]) from=\$&$from to=\$&$to"
             set s 0
             foreach sup $supplies {
-                lappend L "  meas tran p${h}_$s integ i($sup) from=\$&$from to=\$&$to"
+                lappend L "  meas tran m_p${h}_$s integ i($sup) from=\$&$from to=\$&$to"
                 lappend keys p${h}_$s
                 incr s
             }
             lappend keys q$h
             if {$y ne ""} {
                 foreach key {y l u} level {vth vlo vhi} {
-                    lappend L "  meas tran $key$h when v($y)=\$&$level cross=last from=\$&$from to=\$&$to"
+                    lappend L "  meas tran m_$key$h when v($y)=\$&$level cross=last from=\$&$from to=\$&$to"
                 }
                 # delay and 20-80 % transition computed here, so the echo keeps 6 digits of each
-                lappend L "  let d$h = y$h - x$h"
-                lappend L "  let s$h = abs(u$h - l$h)"
+                lappend L "  let m_d$h = m_y$h - m_x$h"
+                lappend L "  let m_s$h = abs(m_u$h - m_l$h)"
                 lappend keys d$h s$h
             }
         }
         set j 0
         foreach o $outputs {
             foreach at {t0 t2 t4} n {0 1 2} {
-                lappend L "  meas tran v${j}_$n find v($o) at=\$&$at"
+                lappend L "  meas tran m_v${j}_$n find v($o) at=\$&$at"
                 lappend keys v${j}_$n
             }
             foreach h {1 2} from {t0 t2} to {t2 t4} {
-                lappend L "  meas tran c${j}_$h integ @cload_[string tolower $o]\[i\] from=\$&$from to=\$&$to"
+                lappend L "  meas tran m_c${j}_$h integ @cload_[string tolower $o]\[i\] from=\$&$from to=\$&$to"
                 lappend keys c${j}_$h
             }
             incr j
         }
-        lappend L "  echo \"@T $name $r \$isl \$icl [join [lmap key $keys {format "%s=\$&%s" $key $key}]]\""
+        lappend L "  echo \"@T $name $r \$isl \$icl [join [lmap key $keys {format "%s=\$&m_%s" $key $key}]]\""
         lappend L "  destroy all"
         incr r
     }
