@@ -10,7 +10,8 @@
 # name (a kit cell characterized beside the Vadda cell of the same function).
 # Models: $MODELS_DIR/<process>.spice (default $BUILD/models, written by mk/01_models.mk).
 # The run folder (default $WORK/char/<corner>) gets a .spiceinit (one thread), one circuit per
-# cell, the control deck char.cir and ngspice's log; ONE ngspice session runs the whole corner.
+# cell, the control deck char.cir and ngspice's output (ngspice.log) and warnings (ngspice.err); ONE
+# ngspice session runs the whole corner.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 foreach f {cellfunc deck results liberty} { source [file join $here $f.tcl] }
@@ -105,10 +106,13 @@ set ::env(OMP_NUM_THREADS) 1
 # a safety net only, from the count of transients: a transient takes some 0.05 s, the net allows 2 s
 set ntran [tcl::mathop::+ {*}[lmap c $cells {llength [deck::runs [dict get $descr $c]]}]]
 set ntran [expr {$ntran * [llength [dict get $spec index slew]] * [llength [dict get $spec index load]]}]
-set status [catch {exec sh -c "cd '$run' && exec timeout [expr {60 + 2 * $ntran}] ngspice -b char.cir > ngspice.log 2>&1"} err]
+# stdout (the deck's echo lines, parsed) and stderr (ngspice's warnings) go to separate files: written
+# to one file, an unbuffered warning can land inside a buffered echo line and split it (the BSIM4
+# "Eta0 is negative" checks of vadda_pp4_1's 0.42 um NMOS at ss_100C_1v60 did)
+set status [catch {exec sh -c "cd '$run' && exec timeout [expr {60 + 2 * $ntran}] ngspice -b char.cir > ngspice.log 2> ngspice.err"} err]
 set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
 if {[catch {set data [results::parse_log $log]} perr]} {
-    fail "$cname: $perr (ngspice status $status; see $log)"
+    fail "$cname: $perr (ngspice status $status; see $log and ngspice.err beside it)"
 }
 
 set lines [liberty::header $spec $cname [dict get $opts -library] $rails]
