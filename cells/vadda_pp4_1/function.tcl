@@ -12,3 +12,9 @@ dict set cell transistors 21
 dict set cell drive       1
 # area goal in 0.46 um sites
 dict set cell goal_sites  17
+# measured beside a row of four sky130_fd_sc_hd__and2_1 sharing B (20 sites), one per output: each
+# entry maps the kit cell's pins to this cell's
+dict set cell kit_peer     sky130_fd_sc_hd__and2_1
+dict set cell kit_peer_row {{A A0 B B X X0} {A A1 B B X X1} {A A2 B B X X2} {A A3 B B X X3}}
+# the worst delay (every output, every state of the other inputs) at most 1.10x and2_1's
+dict set cell goal_delay_ratio 1.10
