@@ -20,6 +20,9 @@
 # Width: the N row sets it (four strips: one break more than the P row has, under B0, B3 and B2 the
 # breaks cost 0.09 um each); B* at 0.73 um needs its diffusion 0.25 past it on both sides and 0.19 from
 # I1's and A1's gate contacts, which puts 0.46 um between B* and A1 over the 16-site placement.
+# (A 16-site placement with B* at 0.65 um was clean alone, but in 20_drc's abutment array Magic wrote
+# a psdm sliver into the array's top cell where the row above's kit tap sat over the P step at
+# x 1.765, and KLayout flagged psdm.1 there.)
 set W 7.82
 TEMPLATE $W
 
