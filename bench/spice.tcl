@@ -52,7 +52,8 @@ proc spice::submit {dir name text} {
 proc spice::start {dir name key} {
     variable running
     incr running
-    set chan [open "|sh -c {cd [list $dir] && exec ngspice -b [list $name.sp]} 2>@1" r]
+    # ngspice's warnings (stderr) to a file of their own: interleaved with stdout they can split a line
+    set chan [open "|sh -c {cd [list $dir] && exec ngspice -b [list $name.sp]} 2> [list [file join $dir $name.err]]" r]
     fconfigure $chan -blocking 0
     set ::spice::buf($name) ""
     fileevent $chan readable [list spice::collect $chan $dir $name $key]
