@@ -1,7 +1,8 @@
 # OpenSTA script: a kit cell's Liberty figures at the bench point, for the bench check of
 # tests/checks/61_figures.sh. Run as `sta -no_init -no_splash -exit kit_liberty.tcl` with env
 #   KL_LIB (Liberty), KL_CELL (kit cell), KL_INPUTS, KL_OUTPUTS (pin lists), KL_SLEW (ns),
-#   KL_LOADS (pF list), KL_DIR (scratch), KL_OUT (Tcl dict written, SI units):
+#   KL_LOADS (pF list), KL_DIR (scratch), KL_OUT (Tcl dict written, SI units); KL_PAIRS (optional):
+#   the {IN OUT} pairs to time (the arcs the bench measured), else every pair:
 #   delay {IN OUT LOADINDEX}: worst of the arc's table delays (every sense, rise and fall)
 #   trans {OUT LOADINDEX}:    worst output slew of the arcs to OUT
 #   cin {IN}:                 the pin's capacitance as OpenSTA reads it (KL_CIN=mean: see below)
@@ -43,11 +44,9 @@ foreach load $env(KL_LOADS) li [lsearch -all $env(KL_LOADS) *] {
     set_load $load [all_outputs]
     foreach in $inputs {
         foreach o $outputs {
+            if {[info exists env(KL_PAIRS)] && [list $in $o] ni $env(KL_PAIRS)} continue
             set at [instance_of $row $in $o]
-            if {![llength $at]} {
-                if {[info exists env(KL_ROW)]} continue
-                puts stderr "kit_liberty: no pin pair $in $o"; exit 1
-            }
+            if {![llength $at]} { puts stderr "kit_liberty: no instance has the pins $in and $o"; exit 1 }
             lassign $at u pi po
             sta::redirect_string_begin
             report_dcalc -from $u/$pi -to $u/$po -digits 6

@@ -57,9 +57,10 @@ built=$(grep -c ' built$' "$T/status.txt"); missing=$(grep -c ' missing: ' "$T/s
 # pending_ok LIST [ITEMS]: the list's `not built` rows are those the items give, and every other row is a
 # figure row of a cell of CELLS
 pending_ok() {
-    cp "$1" "$1.regen"
-    $ITEMS update -pending "$1.regen" -cells "$CELLS" ${2:+-items "$2"} || return 2
-    if ! cmp -s "$1" "$1.regen"; then echo "differs from the regenerated list:"; diff "$1" "$1.regen" | head -n 6; return 1; fi
+    local regen=$T/regen_$(basename "$1")
+    cp "$1" "$regen"
+    $ITEMS update -pending "$regen" -cells "$CELLS" ${2:+-items "$2"} || return 2
+    if ! cmp -s "$1" "$regen"; then echo "differs from the regenerated list:"; diff "$1" "$regen" | head -n 6; return 1; fi
     awk -F'|' -v cells=" $CELLS " 'NR > 1 && $2 ~ /[^ ]/ && prev_sep {
             id = $2; gsub(/^ +| +$/, "", id); w = $3; gsub(/^ +| +$/, "", w)
             if (w != "not built" && index(cells, " " id " ") == 0) { print "figure row of " id ", not a cell of CELLS"; bad = 1 } }

@@ -19,7 +19,6 @@ One row per figure that misses its goal (from the measured figures, `make update
 | vadda_dff_1.figures | not built | clock-pin capacitance and internal clock energy per cycle beside sky130_fd_sc_hd__dfxtp_1 | - | REQUEST.md, next cells |
 | vadda_sfa1_1.figures | not built | SFA1 beside sky130_fd_sc_hd__fa_1 after extraction | - | REQUEST.md, next cells |
 | vadda_sfa2_1.figures | not built | SFA2 beside sky130_fd_sc_hd__fa_1 after extraction | - | REQUEST.md, next cells |
-| view.datasheet | not built | a one-page datasheet per cell | - | REQUEST.md, views |
 | vadda_cmp42_1 | not built | 4:2 compressor | - | REQUEST.md, later work |
 | vadda_bfa_1 | not built | bridge-style full adder | - | REQUEST.md, later work |
 | vadda_hsfa_1 | not built | high-speed full adder | - | REQUEST.md, later work |

@@ -36,6 +36,22 @@ Gate: pass (fewest access points on a pin: 3; OBS over a signal pin: 0).
 
 Gate: pass (fewest access points on a pin: 3; OBS over a signal pin: 0).
 
+## vadda_pp4_1 beside sky130_fd_sc_hd__and2_1
+
+| pin | N | FN | FS | S | access columns | sky130_fd_sc_hd__and2_1 N | kit access columns |
+|---|---|---|---|---|---|---|---|
+| A0 | 3 | 3 | 3 | 3 | 1: 3.910 | - | - |
+| A1 | 3 | 3 | 3 | 3 | 1: 2.990 | - | - |
+| A2 | 3 | 3 | 3 | 3 | 1: 5.290 | - | - |
+| A3 | 7 | 7 | 7 | 7 | 3: 4.370 4.380 4.390 | - | - |
+| B | 7 | 7 | 7 | 7 | 3: 2.070 2.075 2.085 | 32 | 4: 1.080 1.150 1.165 1.250 |
+| X0 | 3 | 3 | 3 | 3 | 1: 0.230 | - | - |
+| X1 | 9 | 9 | 9 | 9 | 3: 1.050 1.130 1.150 | - | - |
+| X2 | 5 | 5 | 5 | 5 | 1: 6.670 | - | - |
+| X3 | 3 | 3 | 3 | 3 | 1: 7.590 | - | - |
+
+Gate: pass (fewest access points on a pin: 3; OBS over a signal pin: 0).
+
 ## met1 inside the cell outline, rails apart
 
 Union of the met1 OBS and signal-pin shapes of the LEF (odb dbMaster, dbMTerm, dbBox), VPWR and VGND
@@ -50,6 +66,9 @@ met1 shape of the LEF (a route over the cell without a via).
 | sky130_fd_sc_hd__fa_1 | 20.019 | 2.168 | 10.8 | 13.2 | 1.558 | 0.611 | 3 of 8: 0.510 1.870 2.210 |
 | vadda_ha_1 | 12.512 | 0.000 | 0.0 | 0.0 | 0.000 | 0.000 | 6 of 8: 0.510 0.850 1.190 1.530 1.870 2.210 |
 | sky130_fd_sc_hd__ha_1 | 12.512 | 0.000 | 0.0 | 0.0 | 0.000 | 0.000 | 6 of 8: 0.510 0.850 1.190 1.530 1.870 2.210 |
+| vadda_pp4_1 | 21.270 | 1.654 | 7.8 | 9.4 | 0.000 | 1.654 | 2 of 8: 1.870 2.210 |
+| sky130_fd_sc_hd__and2_1 | 6.256 | 0.000 | 0.0 | 0.0 | 0.000 | 0.000 | 6 of 8: 0.510 0.850 1.190 1.530 1.870 2.210 |
 
 vadda_fa_1 uses 1.36x the met1 of sky130_fd_sc_hd__fa_1.
 vadda_ha_1 uses 0.000 um2 of met1, sky130_fd_sc_hd__ha_1 none.
+vadda_pp4_1 uses 1.654 um2 of met1, sky130_fd_sc_hd__and2_1 none.
