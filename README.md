@@ -3,8 +3,11 @@
 Vadda is an open arithmetic standard-cell library for SKY130 (sky130A), drawn to abut
 `sky130_fd_sc_hd`. Its first target is the simplified carry-save array multiplier of the seed paper
 (`../shared/seeds/`, index in `INDEX.md`). This release holds `vadda_fa_1`, the 28-transistor mirror
-full adder, and `vadda_ha_1`, a 14-transistor half adder, each carried through every sign-off step and
-routed in a 4x4 array block in place of the kit's fa_1 and ha_1.
+full adder, `vadda_ha_1`, a 14-transistor half adder, and `vadda_pp4_1`, a four-bit partial-product
+row (Xj = Aj & B) whose four AND gates share one NMOS on B (21 transistors for 24), each carried
+through every sign-off step; fa_1 and ha_1 are routed in a 4x4 array block in place of the kit's.
+The pp4 row is measured beside four `sky130_fd_sc_hd__and2_1` sharing B (`kit_peer_row` in its
+`function.tcl`); it enters the block with the simplified array (FIGURES-PENDING.md).
 
 ## On a fresh machine
 
@@ -149,6 +152,15 @@ from a clean clone with vadda_fa_1 and vadda_ha_1: `make test` 552 s. Fourteen c
 at three corners would be 14 x (3 x 68 + 3 x 33 + 25 + 160) + 3 x 80 + 150 + 160 s = 7380 s of CPU, 62
 minutes on two cores: over the hour, so smaller cells (inverter, buffer, tie, fill) and the cost of the
 bench's points are what keep the whole library inside it; the next cells must be measured against it.
+
+## Kit peers on the figures bench
+Each cell is measured beside its kit peer (`kit_peer`, or a row of them, `kit_peer_row`) on one bench
+(`scripts/figures/`). 61_figures checks the bench on the peer: delays, transitions and input
+capacitance against the kit's Liberty at the same point (OpenSTA) within `kit_bench_rel`, leakage
+against the kit's own netlist (`libs.ref/sky130_fd_sc_hd/spice`) at DC with the kit's full model
+library. The kit's Liberty leakage is printed beside but not compared: it came from other models
+(`sky130_fd_sc_hd__and2_1` in state A&B reads 1.47 pW there and 8.3 pW with `libs.tech/combined`'s tt,
+a 55 % difference on the cell's average; fa_1 and ha_1 differ by 20 % and 12 %).
 
 ## Notes
 - `make -j2 test` from a clean clone takes about 9 minutes on two cores.
