@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797478356
+timestamp 1797483624
 << checkpaint >>
 rect -1260 1842 2824 1852
 rect -1298 -999 2862 1842
@@ -23,14 +23,14 @@ rect 1454 47 1484 177
 << pmoshvt >>
 rect 80 297 110 497
 rect 270 297 300 497
-rect 390 333 420 425
+rect 390 333 420 463
 rect 575 333 605 425
-rect 679 333 709 425
+rect 672 333 702 463
 rect 767 333 797 425
 rect 863 333 893 425
-rect 967 333 997 425
+rect 958 333 988 463
 rect 1053 333 1083 425
-rect 1157 333 1187 425
+rect 1148 333 1178 463
 rect 1243 297 1273 497
 rect 1454 297 1484 497
 << ndiff >>
@@ -114,44 +114,50 @@ rect 259 443 270 477
 rect 217 297 270 443
 rect 300 485 353 497
 rect 300 451 311 485
-rect 345 451 353 485
-rect 300 425 353 451
-rect 1202 425 1243 497
-rect 300 333 390 425
+rect 345 463 353 485
+rect 1193 463 1243 497
+rect 345 451 390 463
+rect 300 333 390 451
+rect 420 425 470 463
+rect 622 425 672 463
 rect 420 413 575 425
 rect 420 379 431 413
 rect 465 379 575 413
 rect 420 333 575 379
-rect 605 413 679 425
+rect 605 413 672 425
 rect 605 379 616 413
-rect 650 379 679 413
-rect 605 333 679 379
-rect 709 413 767 425
-rect 709 379 722 413
+rect 650 379 672 413
+rect 605 333 672 379
+rect 702 425 752 463
+rect 908 425 958 463
+rect 702 413 767 425
+rect 702 379 722 413
 rect 756 379 767 413
-rect 709 333 767 379
+rect 702 333 767 379
 rect 797 413 863 425
 rect 797 379 808 413
 rect 842 379 863 413
 rect 797 333 863 379
-rect 893 413 967 425
+rect 893 413 958 425
 rect 893 379 904 413
-rect 938 379 967 413
-rect 893 333 967 379
-rect 997 413 1053 425
-rect 997 379 1008 413
+rect 938 379 958 413
+rect 893 333 958 379
+rect 988 425 1038 463
+rect 1098 425 1148 463
+rect 988 413 1053 425
+rect 988 379 1008 413
 rect 1042 379 1053 413
-rect 997 333 1053 379
-rect 1083 413 1157 425
+rect 988 333 1053 379
+rect 1083 413 1148 425
 rect 1083 379 1094 413
-rect 1128 379 1157 413
-rect 1083 333 1157 379
-rect 1187 413 1243 425
-rect 1187 379 1198 413
-rect 1232 379 1243 413
-rect 1187 333 1243 379
+rect 1128 379 1148 413
+rect 1083 333 1148 379
+rect 1178 413 1243 463
+rect 1178 379 1189 413
+rect 1223 379 1243 413
+rect 1178 333 1243 379
 rect 300 297 353 333
-rect 1202 297 1243 333
+rect 1193 297 1243 333
 rect 1273 477 1326 497
 rect 1273 443 1284 477
 rect 1318 443 1326 477
@@ -199,7 +205,7 @@ rect 808 379 842 413
 rect 904 379 938 413
 rect 1008 379 1042 413
 rect 1094 379 1128 413
-rect 1198 379 1232 413
+rect 1189 379 1223 413
 rect 1284 443 1318 477
 rect 1284 341 1318 375
 rect 1409 451 1443 485
@@ -208,26 +214,26 @@ rect 1495 341 1529 375
 << poly >>
 rect 80 497 110 523
 rect 270 497 300 523
-rect 390 493 1187 523
+rect 390 493 1178 523
 rect 1243 497 1273 523
 rect 1454 497 1484 523
-rect 390 425 420 493
+rect 390 463 420 493
+rect 672 463 702 493
+rect 958 463 988 493
+rect 1148 463 1178 493
 rect 575 425 605 451
-rect 679 425 709 493
 rect 767 425 797 451
 rect 863 425 893 451
-rect 967 425 997 493
 rect 1053 425 1083 451
-rect 1157 425 1187 493
 rect 80 266 110 297
 rect 75 250 129 266
 rect 270 260 300 297
 rect 390 287 420 333
 rect 575 287 605 333
-rect 679 307 709 333
+rect 672 307 702 333
 rect 767 287 797 333
 rect 863 287 893 333
-rect 967 307 997 333
+rect 958 307 988 333
 rect 390 271 444 287
 rect 75 216 85 250
 rect 119 216 129 250
@@ -251,7 +257,7 @@ rect 851 271 905 287
 rect 851 237 861 271
 rect 895 237 905 271
 rect 1053 265 1083 333
-rect 1157 307 1187 333
+rect 1148 307 1178 333
 rect 851 221 905 237
 rect 1025 255 1091 265
 rect 1243 260 1273 297
@@ -348,8 +354,8 @@ rect 1008 363 1042 379
 rect 1094 413 1143 429
 rect 1128 379 1143 413
 rect 1094 363 1143 379
-rect 1198 413 1232 527
-rect 1198 363 1232 379
+rect 1189 413 1223 527
+rect 1189 363 1223 379
 rect 1284 477 1351 493
 rect 1318 443 1351 477
 rect 1284 375 1351 443

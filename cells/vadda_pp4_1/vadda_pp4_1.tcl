@@ -8,9 +8,13 @@
 # P: X0 [I0] V | X1 [I1] Va [B1] n1 [A1] Vb [B0] n0 [A0] Vc [A3] n3 [B3] Vd [A2] n2 [B2] Ve [I2] X2 | V [I3] X3
 # N: X0 [I0] G | X1 [I1] Ga [B*] s  [A1] n1 | n0 [A0] s  [A3] n3 | s  [A2] n2 | Ge [I2] X2 | G [I3] X3
 # B* shares Ga with the inner inverter I1 and s with A1, under the B1 PMOS: one column from N to P.
-# B: the four B PMOS gates and B* join on a poly bus along the top of the cell (the NAND PMOS are
-#   0.46 um under a 2.125 um diffusion top, so the A columns end 0.21 below the bus); the pin is the
-#   li1 bar on B*'s column in the channel.
+# B: the four B PMOS gates and B* join on a poly bus along the top of the cell (the A PMOS are 0.46 um
+#   under a 2.125 um diffusion top, so the A columns end 0.21 below the bus); the pin is the li1 bar on
+#   B*'s column in the channel. The B PMOS are 0.65 um: their diffusion stands 0.19 above the strip
+#   over 0.25 on both sides of each B gate (poly.7), 0.075 from the A columns where those run on past
+#   the A PMOS (poly.4), which sets B0, B3 and B2 midway between their neighbours (B2: A2 and I2's
+#   full-width P, 0.25 wide); the bus stays 0.15 above. When B falls with one Aj high, PMOS B alone
+#   charges nj and, through the Aj NMOS, the shared node s: at 0.46 um that edge was the cell's worst.
 # n1, n2 (inner inverters) reach their inverter gates on li1, over the B columns (n1 wraps A1: its
 #   P contact is left of A1, its N contact right of it, joined through I1's gate contact); n0, n3
 #   (outer inverters) on met1, both on row 0.85; s on met1 along the bottom.
@@ -30,7 +34,8 @@ TEMPLATE $W
 set NB 0.235
 set NTA 0.655; set NTI 0.885; set NTB 0.965       ;# N tops: A NMOS 0.42, inverter 0.65, B* 0.73
 set PBI 1.485; set PTI 2.485                      ;# inverter P 1.00
-set PBN 1.665; set PTN 2.125                      ;# NAND P 0.46 (A and B PMOS)
+set PBN 1.665; set PTN 2.125                      ;# NAND P: A PMOS 0.46
+set PTB 2.315                                     ;# B PMOS 0.65 (0.725 fits below the bus: slower, see the schematic)
 set PY0 0.105; set PY1 2.615                      ;# poly column extent
 set PYA 2.255                                     ;# A columns end 0.13 above the NAND P diffusion
 set PYB 1.535                                     ;# P-only B columns start 0.13 below it
@@ -38,8 +43,8 @@ set BUS0 2.465                                    ;# top bus 2.465-2.615
 
 # gate left edges (width 0.15)
 array set gx {
-    I0 0.40  I1 1.35  B1 1.95  A1 2.875 B0 3.395 A0 3.835 A3 4.315 B3 4.835
-    A2 5.265 B2 5.785 I2 6.215 I3 7.27
+    I0 0.40  I1 1.35  B1 1.95  A1 2.875 B0 3.36  A0 3.835 A3 4.315 B3 4.79
+    A2 5.265 B2 5.74  I2 6.215 I3 7.27
 }
 proc gl {g} { global gx; return $gx($g) }
 proc gr {g} { global gx; return [expr {$gx($g) + 0.15}] }
@@ -61,11 +66,17 @@ R ndiff [expr {[gl B1] - 0.25}] $NB [expr {[gr B1] + 0.25}] $NTB
 R ndiff [expr {[cl A0] - 0.04}] $NB [expr {[cr A3] + 0.21}] $NTA
 R ndiff [expr {[cl A2] - 0.04}] $NB [expr {[cr A2] + 0.21}] $NTA
 R ndiff [expr {[cl I2] - 0.04}] $NB [expr {[cr I2] + 0.21}] $NTI
-# P strip: X1 I1 Va (1.00) | NAND (0.46) | Ve I2 X2 (1.00); the left tall part ends 0.04 past Va's
-# contact (0.235 from B's gate contact: licon.9 with psdm), the right one 0.075 from B2
+# P strip: X1 I1 Va (1.00) | NAND (0.46; 0.65 at B) | Ve I2 X2 (1.00); the left tall part ends 0.04
+# past Va's contact (0.235 from B's gate contact: licon.9 with psdm), the right one 0.25 before I2
+# (poly.7) and 0.075 from B2 (poly.4)
 R pdiff 1.085 $PBI [expr {[cr I1] + 0.21}] $PTI
-R pdiff [expr {[cr I1] + 0.21}] $PBN [expr {[gr B2] + 0.075}] $PTN
-R pdiff [expr {[gr B2] + 0.075}] $PBI [expr {[cr I2] + 0.21}] $PTI
+R pdiff [expr {[cr I1] + 0.21}] $PBN [expr {[gl I2] - 0.25}] $PTN
+R pdiff [expr {[gl I2] - 0.25}] $PBI [expr {[cr I2] + 0.21}] $PTI
+# the B PMOS stand 0.265 taller than the strip: 0.25 of full width on both sides of each gate (poly.7),
+# 0.075 from the A columns above the A PMOS (poly.4)
+foreach g {B1 B0 B3 B2} {
+    R pdiff [expr {[gl $g] - 0.25}] $PBN [expr {[gr $g] + 0.25}] $PTB
+}
 
 # ---- poly columns and gates ----
 foreach g {I0 I1 I2 I3} {
@@ -76,7 +87,7 @@ foreach g {I0 I1 I2 I3} {
 # B1 over B*
 R poly [gl B1] $PY0 [gr B1] $PY1
 R nmos [gl B1] $NB [gr B1] $NTB
-R pmoshvt [gl B1] $PBN [gr B1] $PTN
+R pmoshvt [gl B1] $PBN [gr B1] $PTB
 foreach g {A1 A0 A3 A2} {
     R poly [gl $g] $PY0 [gr $g] $PYA
     R nmos [gl $g] $NB [gr $g] $NTA
@@ -84,7 +95,7 @@ foreach g {A1 A0 A3 A2} {
 }
 foreach g {B0 B3 B2} {
     R poly [gl $g] $PYB [gr $g] $PY1
-    R pmoshvt [gl $g] $PBN [gr $g] $PTN
+    R pmoshvt [gl $g] $PBN [gr $g] $PTB
 }
 # the B bus along the top
 R poly [gl B1] $BUS0 [gr B2] $PY1

@@ -36,5 +36,4 @@ One row per figure that misses its goal (from the measured figures, `make update
 | ff_n40C_1v95 | not built | Liberty at the fast corner the spec names | - | spec/signoff.tcl, corners |
 | vadda_fa_1 | area | <= 15 sites | 16.00 sites | reports/vadda_fa_1.md |
 | vadda_ha_1 | area | <= 9 sites | 10.00 sites | reports/vadda_ha_1.md |
-| vadda_pp4_1 | worst delay, 5 fF | <= 1.1 x 4 x sky130_fd_sc_hd__and2_1 (211.8 ps) | 219.9 ps (1.142x) | reports/vadda_pp4_1.md |
-| vadda_pp4_1 | worst delay, 20 fF | <= 1.1 x 4 x sky130_fd_sc_hd__and2_1 (289.5 ps) | 308.5 ps (1.172x) | reports/vadda_pp4_1.md |
+| vadda_pp4_1 | worst delay, 20 fF | <= 1.1 x 4 x sky130_fd_sc_hd__and2_1 (289.5 ps) | 311.7 ps (1.184x) | reports/vadda_pp4_1.md |
