@@ -169,6 +169,18 @@ for cell in $cells; do
             notok "$cell: $what at $shift x figures_liberty_rel from its own Liberty: check passes=$got, expected $passes"
         fi
     done < <(cases tests/cases/figures/bench_limit.txt)
+    # the Liberty is read for the arcs the bench measured: a bench delay on a pin pair that no toggle of
+    # the model switches (so the Liberty has no arc there) must fail; a cell whose every input reaches
+    # every output has no such pair
+    pair=$(tclsh tests/cases/figures/extra_arc.tcl "$cell" "$R/fig/$cell.tcl" "$R/own_extra.tcl")
+    if [ -n "$pair" ]; then
+        if tclsh scripts/figures/bench_check.tcl -cell "$cell" -bench "$R/own_extra.tcl" -dir "$R/own_extra" \
+                -lib "$own_lib" -tol figures_liberty_rel >"$R/own_extra.out" 2>&1; then
+            notok "$cell: bench figures with a delay on $pair (no arc in its Liberty) passed the check against its own Liberty"
+        else
+            ok "$cell: bench figures with a delay on $pair (no arc in its Liberty) fail the check against its own Liberty ($(grep -m1 '^not ok' "$R/own_extra.out" | cut -c 8-))"
+        fi
+    fi
 done
 [ -n "$cells" ] || notok "no cells from make figure-cells"
 exit $((fails > 0))
