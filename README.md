@@ -153,6 +153,11 @@ at three corners would be 14 x (3 x 68 + 3 x 33 + 25 + 160) + 3 x 80 + 150 + 160
 minutes on two cores: over the hour, so smaller cells (inverter, buffer, tie, fill) and the cost of the
 bench's points are what keep the whole library inside it; the next cells must be measured against it.
 
+vadda_pp4_1 (five inputs, four outputs: each B edge is characterized over all eight states of the other
+three A inputs, 4753 transients per corner) costs about 200 s per corner characterizing, three times
+fa_1; its min-for-max run in 51_minmax as much again. With it, `taskset -c 0,1 .ci/run` from a clean
+clone with vadda_fa_1, vadda_ha_1 and vadda_pp4_1: `make test` 1492 s (25 minutes) on two cores.
+
 ## Kit peers on the figures bench
 Each cell is measured beside its kit peer (`kit_peer`, or a row of them, `kit_peer_row`) on one bench
 (`scripts/figures/`). 61_figures checks the bench on the peer: delays, transitions and input
@@ -163,7 +168,7 @@ library. The kit's Liberty leakage is printed beside but not compared: it came f
 a 55 % difference on the cell's average; fa_1 and ha_1 differ by 20 % and 12 %).
 
 ## Notes
-- `make -j2 test` from a clean clone takes about 9 minutes on two cores.
+- `make -j2 test` from a clean clone takes about 25 minutes on two cores (three cells).
 - Measured figures are in `reports/`; goals not met are in `FIGURES-PENDING.md`.
 - The block comparison also times the kit's fa_1 and ha_1 re-characterized by Vadda's characterizer, because
   the kit's own Liberty and ours come from different characterizations (see `reports/block_4x4.md`).
