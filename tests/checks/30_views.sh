@@ -84,10 +84,16 @@ for c in $cells; do
     awk '$1=="PIN"&&$2=="VGND"{g=1} g&&$1=="RECT"&&!done{$3=sprintf("%.3f",$3+0.005);done=1;print "        " $0; next} {print}' \
         "$lef" >"$T/$c/rail_narrow.lef"
     fails_as "$c: damaged LEF, VGND rail 0.005 um narrower than rail_width, fails the rail check" rails_ok "$T/$c/rail_narrow.lef"
+    awk '$1=="PIN"&&$2=="VGND"{g=1} g&&$1=="RECT"&&!done{$3=sprintf("%.3f",$3-0.005);done=1;print "        " $0; next} {print}' \
+        "$lef" >"$T/$c/rail_wide.lef"
+    fails_as "$c: damaged LEF, VGND rail 0.005 um wider than rail_width, fails the rail check" rails_ok "$T/$c/rail_wide.lef"
     check "$c: the standard-cell marker (areaid.sc 81/4) covers exactly the cell" marker_ok "$LIBREF/gds/$c.gds" "$c" "$width"
     "$PYTHON_EXE" "$ROOT/tests/cases/views/edit_marker.py" "$LIBREF/gds/$c.gds" "$T/$c/marker_shrunk.gds" "$c" shrink 0.005
     fails_as "$c: damaged GDS, standard-cell marker 0.005 um short of the right edge, fails the marker check" \
         marker_ok "$T/$c/marker_shrunk.gds" "$c" "$width"
+    "$PYTHON_EXE" "$ROOT/tests/cases/views/edit_marker.py" "$LIBREF/gds/$c.gds" "$T/$c/marker_grown.gds" "$c" shrink -0.005
+    fails_as "$c: damaged GDS, standard-cell marker 0.005 um past the right edge, fails the marker check" \
+        marker_ok "$T/$c/marker_grown.gds" "$c" "$width"
     "$PYTHON_EXE" "$ROOT/tests/cases/views/edit_marker.py" "$LIBREF/gds/$c.gds" "$T/$c/marker_none.gds" "$c" drop
     fails_as "$c: damaged GDS without the standard-cell marker fails the marker check" marker_ok "$T/$c/marker_none.gds" "$c" "$width"
     if lef_check "$lef" "$c" "$T/$c/lef_check.txt" >>"$T/log" 2>&1; then

@@ -1,5 +1,5 @@
 # A copy of a cell's GDS with its areaid.sc marker (81/4) changed: `drop` removes it, `shrink D` pulls
-# its right edge in by D um.
+# its right edge in by D um (a negative D pushes it out).
 #   $PYTHON_EXE edit_marker.py IN.gds OUT.gds CELL drop|shrink D
 import sys
 import klayout.db as db
